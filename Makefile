@@ -1,0 +1,39 @@
+# azbuf build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/azbuf.toml
+GMID_TABLES := build/gmid/lv_nmos.csv build/gmid/lv_pmos.csv build/gmid/hv_nmos.csv build/gmid/hv_pmos.csv
+
+.PHONY: all gmid rtl test unit signoff wakeup-plot known-answer crossings clean
+
+all: gmid rtl
+
+# Generate the gm/ID tables from the kit
+gmid: $(GMID_TABLES)
+
+$(GMID_TABLES) &: gmid/gmid.py
+	$(PYTHON) gmid/gmid.py --out build/gmid
+
+# Compile the sequencer for co-simulation
+rtl: build/rtl/azctl
+
+build/rtl/azctl: rtl/azctl.sv rtl/azctl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/azctl.sv rtl/azctl_cosim.sv
+
+# Run the project's own tests, then the sign-off
+test: all unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Wake-up at the typical corner with a plot of VOUT - VIN
+wakeup-plot: all
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --out build/wakeup-plot
+	$(PYTHON) doc/plot_wakeup.py build/wakeup-plot doc/wakeup_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Figures of the azbuf benches from the waveforms that each deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 1 / 15e3
+SETTLE_BAND = 100e-6
+HOLD_CAPACITANCE = 10e-12
+
+
+class MeasureError(Exception):
+    """A waveform is missing, garbled or does not contain the event sought."""
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    if header[1:] != list(names):
+        raise MeasureError(f"{path}: columns {header[1:]} are not {list(names)}")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: expected {len(header)} columns and at least two rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: not a number in the data")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: the scale is not increasing")
+    return {name: data[:, k] for k, name in enumerate([header[0]] + list(names))}
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of a waveform between two instants."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def value_at(time, value, instant):
+    """Waveform value at one instant, by linear interpolation."""
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:.6g} s lies outside the run")
+    return float(np.interp(instant, time, value))
+
+
+def crossing(time, value, level, rising, after=0.0):
+    """First instant after a given time at which a waveform crosses a level in one direction."""
+    above = value > level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    for k in edges:
+        t0, t1, v0, v1 = time[k], time[k + 1], value[k], value[k + 1]
+        instant = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if instant >= after:
+            return float(instant)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.6g} after {after:.6g} s")
+
+
+def settling_time(time, value, final, band):
+    """Last instant at which a waveform is outside a band around its final value."""
+    outside = np.abs(value - final) > band
+    if not outside.any():
+        raise MeasureError("the waveform never leaves the band, so there is no settling to measure")
+    if outside[-1]:
+        raise MeasureError("the waveform is still outside the band at the end of the run")
+    k = np.nonzero(outside)[0][-1]
+    t0, t1 = time[k], time[k + 1]
+    e0, e1 = abs(value[k] - final), abs(value[k + 1] - final)
+    return float(t0 + (e0 - band) * (t1 - t0) / (e0 - e1))
+
+
+def period_means(time, value, period=PERIOD):
+    """Mean of a waveform over each whole clock period of the run, with the period ends."""
+    count = int(round((time[-1] - time[0]) / period, 6))
+    ends = time[0] + period * np.arange(1, count + 1)
+    means = np.array([window_mean(time, value, end - period, end) for end in ends])
+    return ends, means
+
+
+def settled_period_end(time, value, final, band, period=PERIOD):
+    """End of the last clock period whose mean lies outside a band around the final value.
+
+    The output is averaged over each period, because the switching steps at the phase edges
+    are ripple of the settled output, not settling."""
+    ends, means = period_means(time, value, period)
+    outside = np.abs(means - final) > band
+    if not outside.any():
+        raise MeasureError("no period mean leaves the band, so there is no settling to measure")
+    if outside[-1]:
+        raise MeasureError("the last period mean is still outside the band")
+    return float(ends[np.nonzero(outside)[0][-1]])
+
+
+def wakeup_figures(wave):
+    """Offset over the last ten periods, wake-up time and the wake-up events."""
+    time = wave["time"]
+    vdd = wave["vdd"][-1]
+    t_en = crossing(time, wave["en"], vdd / 2, rising=True)
+    stop = time[-1]
+    start = stop - 10 * PERIOD
+    offset = window_mean(time, wave["vout"] - wave["vin"], start, stop)
+    final = window_mean(time, wave["vout"], start, stop)
+    t_settled = settled_period_end(time, wave["vout"], final, SETTLE_BAND)
+    t_sense = crossing(time, wave["sense"], vdd / 2, rising=True, after=t_en)
+    t_release = crossing(time, wave["hold"], vdd / 2, rising=False, after=t_en)
+    shift = value_at(time, wave["vin"], stop) - value_at(time, wave["vin"], t_en)
+    window = time >= start
+    ripple = np.max(np.abs(wave["vout"][window] - final))
+    return {
+        "offset_uv": offset * 1e6,
+        "wakeup_us": (t_settled - t_en) * 1e6,
+        "sense_us": (t_sense - t_en) * 1e6,
+        "release_us": (t_release - t_en) * 1e6,
+        "vin_shift_uv": shift * 1e6,
+        "vout_ripple_uv": ripple * 1e6,
+    }
+
+
+def droop_current(time, vin, first, last, capacitance=HOLD_CAPACITANCE):
+    """Current drawn from the hold capacitor between two instants, positive when it discharges."""
+    return capacitance * (value_at(time, vin, first) - value_at(time, vin, last)) / (last - first)
+
+
+def iin_figures(wave):
+    """Input current from the hold capacitor droop over ten periods after the trim."""
+    time = wave["time"]
+    vdd = wave["vdd"][-1]
+    t_release = crossing(time, wave["hold"], vdd / 2, rising=False)
+    first = 18.75 * PERIOD
+    last = first + 10 * PERIOD
+    if t_release >= first:
+        raise MeasureError(f"the trim ended at {t_release * 1e6:.1f} us, after the droop window opened")
+    current = droop_current(time, wave["vin"], first, last)
+    return {"iin_signed_pa": current * 1e12, "iin_pa": abs(current) * 1e12}
+
+
+def track_figures(wave, step_at=17.25 * PERIOD):
+    """Mean error over ten periods from 0.5 ms after the input step."""
+    time = wave["time"]
+    vdd = wave["vdd"][-1]
+    t_release = crossing(time, wave["hold"], vdd / 2, rising=False)
+    if t_release >= step_at:
+        raise MeasureError("the trim had not finished before the step")
+    start = step_at + 0.5e-3
+    error = window_mean(time, wave["vout"] - wave["vin"], start, start + 10 * PERIOD)
+    return {"error_uv": error * 1e6}
+
+
+def supply_figures(wave):
+    """Mean supply current with EN low and over whole periods after the trim."""
+    time = wave["time"]
+    vdd = wave["vdd"][-1]
+    current = wave["idd"]
+    t_en = crossing(time, wave["en"], vdd / 2, rising=True)
+    t_release = crossing(time, wave["hold"], vdd / 2, rising=False, after=t_en)
+    stop = time[-1]
+    start = stop - 9 * PERIOD
+    if t_release >= start:
+        raise MeasureError("the trim had not finished before the averaging window")
+    powered_down = window_mean(time, current, 0.3 * t_en, 0.9 * t_en)
+    active = window_mean(time, current, start, stop)
+    return {"idd_pd_na": abs(powered_down) * 1e9, "idd_active_ua": abs(active) * 1e6}
+
+
+def phase_margin(frequency, loop):
+    """Unity-gain frequency and phase margin of a complex loop gain."""
+    magnitude = np.abs(loop)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls through unity")
+    # Take the last crossing, the crossover of the main loop, past any dip of the slow loop
+    k = below[-1]
+    x0, x1 = math.log(frequency[k]), math.log(frequency[k + 1])
+    y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    fraction = -y0 / (y1 - y0)
+    unity = math.exp(x0 + fraction * (x1 - x0))
+    phase0, phase1 = np.unwrap(np.angle(loop[k:k + 2]))
+    phase_at = math.degrees(phase0 + fraction * (phase1 - phase0))
+    # Count the lag of a negative-feedback loop from 0 down to -360 degrees
+    phase_at = (phase_at + 360.0) % 360.0 - 360.0
+    return unity, 180 + phase_at
+
+
+def pm_figures(folder):
+    """Phase margins in both phases from the two loop-gain tables."""
+    figures = {}
+    for name in ("phi1", "phi2"):
+        table = read_ac(Path(folder) / f"pm_{name}.txt")
+        unity, margin = phase_margin(table["frequency"], table["loop"])
+        figures[f"ugf_{name}_khz"] = unity / 1e3
+        figures[f"pm_{name}_deg"] = margin
+    return figures
+
+
+def read_ac(path):
+    """Read a complex loop gain written by wrdata: frequency, real part, imaginary part."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    if header != ["frequency", "loop", "loop"]:
+        raise MeasureError(f"{path}: columns {header} are not frequency and loop")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected three finite columns")
+    return {"frequency": data[:, 0], "loop": data[:, 1] + 1j * data[:, 2]}
+
+
+def read_figures(path, names):
+    """Figures that a deck printed as 'name = number' in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError as error:
+                raise MeasureError(f"{path}: unreadable figure in '{line.strip()}'") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+    return found
+
+
+def smaller_magnitude(first, second):
+    """Smaller magnitude of two shifts that must have opposite signs."""
+    if first * second >= 0:
+        raise MeasureError(f"shifts {first:.6g} and {second:.6g} do not lie on both sides")
+    return min(abs(first), abs(second))
+
+
+def trim_figures(folder):
+    """Trim range and auxiliary correction range, each the worse side."""
+    printed = read_figures(Path(folder) / "run.log", ["trim_low_mv", "trim_high_mv", "aux_low_mv", "aux_high_mv"])
+    return {
+        "range_mv": smaller_magnitude(printed["trim_low_mv"], printed["trim_high_mv"]),
+        "aux_range_mv": smaller_magnitude(printed["aux_low_mv"], printed["aux_high_mv"]),
+    }
+
+
+BENCHES = {
+    "wakeup": (["vdd", "en", "vin", "vout", "sense", "hold"], wakeup_figures),
+    "iin": (["vdd", "vin", "hold"], iin_figures),
+    "track": (["vdd", "vin", "vout", "hold"], track_figures),
+    "supply": (["vdd", "en", "idd", "hold"], supply_figures),
+}
+
+
+def main(argv):
+    folder_benches = {"pm": pm_figures, "trim": trim_figures}
+    if len(argv) != 2 or argv[1] not in list(BENCHES) + list(folder_benches):
+        print(f"usage: measure.py {{{'|'.join(list(BENCHES) + list(folder_benches))}}}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if bench in folder_benches:
+            figures = folder_benches[bench](folder)
+        else:
+            names, compute = BENCHES[bench]
+            figures = compute(read_table(folder / f"{bench}.txt", names))
+    except MeasureError as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,38 @@
+azbuf tracking after a full-range input step
+.param en_at=20u period={1/15k}
+
+* Supply and clock
+VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
+VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+XCLKDRV clk clk_src vbench 0 sg13g2_buf_1
+VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})
+XENDRV en en_src vbench 0 sg13g2_buf_1
+
+* Reference stepping from 0.2 V to 0.5 V in mid phi1 of the eighteenth period
+VREF ref 0 pwl(0 0.2 {17.25*period} 0.2 {17.25*period+1u} 0.5)
+RREF ref vin 10k
+CHOLD vin 0 10p
+
+* ADC reference load
+CLOAD vout 0 20p
+
+XDUT vdd 0 en clk vin vout azbuf
+
+.include cells/azbuf_core.spice
+.include cells/azbuf.spice
+.model azctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/azctl"]
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(vin) v(vout) v(xdut.hold)
+tran 1u 2.34m
+
+* Hand the waveforms to the measurement script
+let hold = v(xdut.hold)
+wrdata track.txt vdd vin vout hold
+.endc
+.end

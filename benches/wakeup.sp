@@ -1,0 +1,39 @@
+azbuf wake-up and residual offset
+.param vin=0.35 en_at=20u period={1/15k}
+.param tstop=2.1m
+
+* Supply and clock
+VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
+VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+XCLKDRV clk clk_src vbench 0 sg13g2_buf_1
+VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})
+XENDRV en en_src vbench 0 sg13g2_buf_1
+
+* Sampled reference on the bench hold capacitor
+CHOLD vin 0 10p
+.ic v(vin)={vin}
+
+* ADC reference load
+CLOAD vout 0 20p
+
+XDUT vdd 0 en clk vin vout azbuf
+
+.include cells/azbuf_core.spice
+.include cells/azbuf.spice
+.model azctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/azctl"]
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(vin) v(vout) v(xdut.sense) v(xdut.hold)
+tran 1u 2.1m
+
+* Hand the waveforms to the measurement script
+let sense = v(xdut.sense)
+let hold = v(xdut.hold)
+wrdata wakeup.txt vdd en vin vout sense hold
+.endc
+.end

@@ -1,0 +1,99 @@
+* Charge pump for the input-pair tail
+.subckt pump VDD VSS EN NBIAS VPUMP
+
+* local bias
+* 0.5/4 um: half an NBIAS unit, 50 nA at tt (lv_nmos L = 4 um, gm/ID about 19)
+XMNB PO NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* 1/4 um: diode for the PMOS sources (lv_pmos L = 4 um, gm/ID about 20)
+XMPB PO PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+* 1/4 um and 0.5/4 um: copy PO into a local NMOS diode, so the start-up boost reaches both ring rails
+XMPN NL PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XMNL NL NL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+
+* start-up boost
+* The ring runs up to twice as fast for a few tens of microseconds after EN or
+* the supply rises, because the doubler needs several cycles to bootstrap its
+* switches. T sits at VDD while EN is low and is ramped down by a small sink, so
+* the boost fades out smoothly instead of switching.
+* 0.5/4 um: half an NBIAS unit, 50 nA of extra PO current at tt
+XMNS BS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* 0.5/1 um: switch only
+XMNT PO T BS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+* 2.4 pF to VDD: T follows a supply ramp and is released only when the bias is up
+XCT VDD T cap_cmim w=40u l=40u
+XMNR T NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* 0.3/0.5 um: reset switch only
+XMPR T EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+
+* ring oscillator, both sides starved
+* A regenerative (Schmitt) stage here made ngspice stop with a too-small
+* timestep, so the ring has plain gain stages only.
+* 1/4 um and 0.5/4 um: unit copies of PO and NL, 50 nA per stage each way
+XMU1 U1 PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XMU2 U2 PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XMU3 U3 PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XMD1 D1 NL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XMD2 D2 NL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XMD3 D3 NL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* 0.3/0.13 um: switches only
+XMP1 R1 R3 U1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN1 R1 R3 D1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP2 R2 R1 U2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN2 R2 R1 D2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP3 R3 R2 U3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN3 R3 R2 D3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* 170 fF each: about 100 kHz at tt, 57 kHz at ss_cold and 185 kHz at ff_hot
+XCR1 R1 VSS cap_cmim w=10.6u l=10.6u
+XCR2 R2 VSS cap_cmim w=10.6u l=10.6u
+XCR3 R3 VSS cap_cmim w=10.6u l=10.6u
+* 20 fF on each source node. Left bare, these nodes have almost no capacitance and
+* ngspice stopped on them with a too-small timestep at ss_cold.
+XCU1 U1 VDD cap_cmim w=3.7u l=3.7u
+XCU2 U2 VDD cap_cmim w=3.7u l=3.7u
+XCU3 U3 VDD cap_cmim w=3.7u l=3.7u
+XCD1 D1 VSS cap_cmim w=3.7u l=3.7u
+XCD2 D2 VSS cap_cmim w=3.7u l=3.7u
+XCD3 D3 VSS cap_cmim w=3.7u l=3.7u
+
+* square the ring edge
+* 0.15/4 um: weak first stage, crowbar current near 0.1 uA on the slow ramp (lv_pmos L = 4 um, 0.15 uA/um at Vsg 0.45 V)
+XMPQ Q R3 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1
+XMNQ Q R3 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
+* 0.3/0.5 um: second stage, its input already moves about 10 times faster
+XMPZ Z Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMNZ Z Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+
+* park the ring in power-down
+* 0.3/0.5 um: off-state leakage only (lv_nmos L = 0.5 um, 2 nA/um at Vgs 0.05 V)
+XKP1 R1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XKN2 R2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XKP3 R3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xenb ENB EN VDD VSS sg13g2_inv_1
+
+* gate and drive the bottom plates
+Xgate PHY Z EN VDD VSS sg13g2_nand2_1
+Xdrva DRVA PHY VDD VSS sg13g2_inv_1
+Xdrvb DRVB PHY VDD VSS sg13g2_buf_1
+* 5 kOhm: limits the driver current into the flying caps. With bare drivers,
+* ngspice often stopped with a too-small timestep.
+XRDA DRVA BOTA VSS rppd w=0.5u l=9.75u
+XRDB DRVB BOTB VSS rppd w=0.5u l=9.75u
+
+* cross-coupled doubler
+* 80 pF: sized for the slow clock, 1.95 V at 2.7 uA and 57 kHz (ss_cold)
+XCFA TOPA BOTA cap_cmim w=231u l=231u
+XCFB TOPB BOTB cap_cmim w=231u l=231u
+* hv 16/0.45 um: gate swings to 2 VDD. The source sits at VDD, so body effect leaves
+* little overdrive at ss_cold (hv_nmos ss 0 C, 17 uA/um at Vgs 1.05 V before body effect).
+* The width is doubled from 8 um so the larger flying caps still bootstrap in a few cycles.
+XMFA TOPA TOPB VDD VSS sg13_hv_nmos w=16u l=0.45u ng=1
+XMFB TOPB TOPA VDD VSS sg13_hv_nmos w=16u l=0.45u ng=1
+* hv 8/0.4 um: Vsg = VDD, about 5 uA/um at ss_cold (hv_pmos ss 0 C, Vsg 1.05 V)
+XMOA TOPA TOPB VPUMP VPUMP sg13_hv_pmos w=8u l=0.4u ng=1
+XMOB TOPB TOPA VPUMP VPUMP sg13_hv_pmos w=8u l=0.4u ng=1
+
+* reservoir
+* 36 pF: with a flying cap in parallel, 113 mV ripple at tt and 190 mV at 2.7 uA (ss_cold).
+* A larger reservoir slows the ss_cold start-up, because each cycle moves VPUMP by a smaller step.
+XCRES VPUMP VSS cap_cmim w=155u l=155u
+.ends pump

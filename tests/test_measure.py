@@ -1,0 +1,244 @@
+"""Known-answer tests of the bench measurements."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+PERIOD = measure.PERIOD
+
+
+def write_table(path, columns):
+    """Write columns the way ngspice wrdata does with a single scale and names."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{x:.10e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def wake_waveforms(offset, settle_at, en_at=20e-6, stop=2.1e-3, vin=0.35):
+    """A wake-up run: VOUT decays onto VIN plus an offset and settles at a known time."""
+    time = np.linspace(0, stop, 42001)
+    vdd = np.full_like(time, 1.2)
+    en = np.where(time > en_at, 1.2, 0.0)
+    vin_wave = np.full_like(time, vin)
+    # Error of 1 mV until the settling instant, then the offset alone
+    vout = vin + offset + np.where(time < settle_at, 1e-3, 0.0)
+    sense = np.where(time > en_at + 200e-6, 1.2, 0.0)
+    hold = np.where(time > en_at + 640e-6, 0.0, 1.2)
+    return {"time": time, "vdd": vdd, "en": en, "vin": vin_wave, "vout": vout, "sense": sense, "hold": hold}
+
+
+def test_wakeup_known_answer(tmp_path):
+    wave = wake_waveforms(offset=30e-6, settle_at=700e-6)
+    write_table(tmp_path / "wakeup.txt", wave)
+    table = measure.read_table(tmp_path / "wakeup.txt", ["vdd", "en", "vin", "vout", "sense", "hold"])
+    figures = measure.wakeup_figures(table)
+    assert figures["offset_uv"] == pytest.approx(30, abs=0.5)
+    # The 1 mV error ends at 700 us, inside the period that ends at 733.3 us
+    assert figures["wakeup_us"] == pytest.approx(11 * PERIOD * 1e6 - 20, abs=1)
+    assert figures["sense_us"] == pytest.approx(200, abs=1)
+    assert figures["release_us"] == pytest.approx(640, abs=1)
+
+
+def test_wakeup_offset_sign():
+    wave = wake_waveforms(offset=-30e-6, settle_at=700e-6)
+    figures = measure.wakeup_figures(wave)
+    assert figures["offset_uv"] == pytest.approx(-30, abs=0.5)
+
+
+def test_wakeup_still_moving_fails():
+    wave = wake_waveforms(offset=0, settle_at=0)
+    wave["vout"] = wave["vout"] + 1e-3 * wave["time"] / wave["time"][-1]
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup_figures(wave)
+
+
+def test_wakeup_never_moving_fails():
+    wave = wake_waveforms(offset=0, settle_at=0)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup_figures(wave)
+
+
+def test_settling_takes_the_last_exit():
+    time = np.linspace(0, 1e-3, 10001)
+    # Leaves the band twice: the answer is the second exit
+    value = np.where((time < 200e-6) | ((time > 500e-6) & (time < 600e-6)), 1e-3, 0.0)
+    assert measure.settling_time(time, value, 0.0, 100e-6) == pytest.approx(600e-6, abs=0.2e-6)
+
+
+def test_settled_period_ignores_ripple_but_not_drift():
+    time = np.linspace(0, 20 * PERIOD, 200001)
+    # A 300 uV spike at every period start is ripple, and its period mean stays in the band
+    spikes = np.where((time % PERIOD) < 0.01 * PERIOD, -300e-6, 0.0)
+    drift = np.where(time < 5.5 * PERIOD, 2e-3, 0.0)
+    end = measure.settled_period_end(time, spikes + drift, 0.0, 100e-6)
+    assert end == pytest.approx(6 * PERIOD, rel=1e-3)
+    late = np.where(time < 12.2 * PERIOD, 2e-3, 0.0)
+    assert measure.settled_period_end(time, spikes + late, 0.0, 100e-6) == pytest.approx(13 * PERIOD, rel=1e-3)
+
+
+def test_window_mean_weights_time():
+    time = np.array([0.0, 1.0, 1.1, 4.0])
+    value = np.array([1.0, 1.0, 3.0, 3.0])
+    # Piecewise linear: 1 over the first second, ramp, then 3
+    expected = (1.0 * 1.0 + 0.1 * 2.0 + 2.9 * 3.0) / 4.0
+    assert measure.window_mean(time, value, 0.0, 4.0) == pytest.approx(expected)
+
+
+def test_crossing_directions():
+    time = np.linspace(0, 1, 101)
+    value = np.where(time < 0.3, 0.0, 1.0) - np.where(time > 0.7, 1.0, 0.0)
+    assert measure.crossing(time, value, 0.5, rising=True) == pytest.approx(0.295, abs=0.01)
+    assert measure.crossing(time, value, 0.5, rising=False) == pytest.approx(0.705, abs=0.01)
+
+
+def test_droop_current_sign_and_size():
+    time = np.linspace(0, 2e-3, 2001)
+    # 2 pA out of 10 pF lowers the voltage by 0.2 V/s
+    vin = 0.35 - 0.2 * time
+    current = measure.droop_current(time, vin, 1e-3, 1e-3 + 10 * PERIOD)
+    assert current == pytest.approx(2e-12, rel=1e-3)
+    rising = 0.35 + 0.2 * time
+    assert measure.droop_current(time, rising, 1e-3, 1e-3 + 10 * PERIOD) == pytest.approx(-2e-12, rel=1e-3)
+
+
+def test_iin_needs_a_finished_trim():
+    time = np.linspace(0, 1.92e-3, 2001)
+    wave = {"time": time, "vdd": np.full_like(time, 1.2), "vin": np.full_like(time, 0.35),
+            "hold": np.where(time < 1.3e-3, 1.2, 0.0)}
+    with pytest.raises(measure.MeasureError):
+        measure.iin_figures(wave)
+
+
+def test_supply_figures():
+    time = np.linspace(0, 1.9e-3, 19001)
+    en_at = 200e-6
+    current = np.where(time < en_at, 20e-9, 15e-6)
+    wave = {"time": time, "vdd": np.full_like(time, 1.2), "en": np.where(time > en_at, 1.2, 0.0),
+            "idd": current, "hold": np.where(time > 900e-6, 0.0, 1.2)}
+    figures = measure.supply_figures(wave)
+    assert figures["idd_pd_na"] == pytest.approx(20, rel=1e-3)
+    assert figures["idd_active_ua"] == pytest.approx(15, rel=1e-3)
+
+
+def two_pole_loop(gain, first, second, frequency):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def test_phase_margin_two_poles():
+    frequency = np.logspace(1, 8, 141)
+    # Poles far apart: unity near gain times the first pole, margin from the second
+    loop = two_pole_loop(1e4, 40.0, 1e6, frequency)
+    unity, margin = measure.phase_margin(frequency, loop)
+    expected_unity = 4e5 / math.sqrt(1 + (4e5 / 1e6) ** 2) ** 1
+    assert unity == pytest.approx(expected_unity, rel=0.05)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(unity / 1e6)), abs=1)
+
+
+def test_phase_margin_closer_pole_is_worse():
+    frequency = np.logspace(1, 8, 141)
+    _, wide = measure.phase_margin(frequency, two_pole_loop(1e4, 40.0, 2e6, frequency))
+    _, narrow = measure.phase_margin(frequency, two_pole_loop(1e4, 40.0, 2e5, frequency))
+    assert wide > narrow + 20
+
+
+def test_phase_margin_never_unity_fails():
+    frequency = np.logspace(1, 3, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole_loop(1e4, 1e6, 1e7, frequency))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt", ["vdd"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wakeup.txt"
+    path.write_text("time vdd en\n0 1.2 0\n1e-6 1.2 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["vdd", "en"])
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "wakeup.txt"
+    path.write_text("time vdd vout\n0 1.2 0\n1e-6 1.2 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["vdd", "en"])
+
+
+def test_command_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wakeup"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_trim_range_takes_the_worse_side_in_both_orders():
+    assert measure.smaller_magnitude(-10.4, 9.1) == pytest.approx(9.1)
+    assert measure.smaller_magnitude(9.1, -10.4) == pytest.approx(9.1)
+    assert measure.smaller_magnitude(-9.1, 10.4) == pytest.approx(9.1)
+
+
+def test_trim_range_one_sided_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.smaller_magnitude(4.0, 9.0)
+
+
+def test_trim_figures_from_log(tmp_path):
+    (tmp_path / "run.log").write_text("trim_low_mv = -10.36\ntrim_high_mv = 10.03\naux_low_mv = -1.3\naux_high_mv = 1.5\n")
+    figures = measure.trim_figures(tmp_path)
+    assert figures["range_mv"] == pytest.approx(10.03)
+    assert figures["aux_range_mv"] == pytest.approx(1.3)
+
+
+def test_trim_figures_missing_line_fails(tmp_path):
+    (tmp_path / "run.log").write_text("trim_low_mv = -10.36\ntrim_high_mv = 10.03\naux_low_mv = -1.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(tmp_path)
+
+
+def test_trim_figures_garbled_line_fails(tmp_path):
+    (tmp_path / "run.log").write_text("trim_low_mv = -10.36\ntrim_high_mv = lots\naux_low_mv = -1.3\naux_high_mv = 1.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(tmp_path)
+
+
+def write_loop(path, frequency, loop):
+    lines = ["frequency loop loop"] + [f"{f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(frequency, loop)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pm_figures_from_tables(tmp_path):
+    frequency = np.logspace(1, 8, 141)
+    write_loop(tmp_path / "pm_phi1.txt", frequency, two_pole_loop(1e4, 40.0, 1e6, frequency))
+    write_loop(tmp_path / "pm_phi2.txt", frequency, two_pole_loop(1e4, 40.0, 2e5, frequency))
+    figures = measure.pm_figures(tmp_path)
+    assert figures["pm_phi1_deg"] > figures["pm_phi2_deg"] + 20
+    assert figures["ugf_phi1_khz"] == pytest.approx(371, rel=0.05)
+
+
+def test_pm_figures_missing_phase_fails(tmp_path):
+    frequency = np.logspace(1, 8, 141)
+    write_loop(tmp_path / "pm_phi1.txt", frequency, two_pole_loop(1e4, 40.0, 1e6, frequency))
+    with pytest.raises(measure.MeasureError):
+        measure.pm_figures(tmp_path)
+
+
+def test_phase_margin_takes_the_last_crossing():
+    frequency = np.logspace(1, 8, 281)
+    s_plane = 2j * math.pi * frequency
+    # A deep notch dips the gain below unity near 2 kHz, well below the main crossover
+    centre = 2 * math.pi * 2e3
+    notch = (s_plane ** 2 + 0.002 * centre * s_plane + centre ** 2) / (s_plane ** 2 + 2 * centre * s_plane + centre ** 2)
+    loop = two_pole_loop(1e4, 40.0, 1e6, frequency) * notch
+    assert np.abs(loop[(frequency > 1e3) & (frequency < 3e3)]).min() < 1
+    unity, margin = measure.phase_margin(frequency, loop)
+    assert unity > 1e5
+    assert 0 < margin < 90
