@@ -1,9 +1,11 @@
 azbuf supply current, powered down and active
 .param en_at=200u period={1/15k}
 
-* Supply and clock
-VDD vdd 0 {vdd}
-VBENCH vbench 0 {vdd}
+* Ramp the supply from zero, so the operating point is the unpowered circuit
+VDD vdd 0 pwl(0 0 10u {vdd})
+VBENCH vbench 0 pwl(0 0 10u {vdd})
+
+* Clock and enable through kit cells
 VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 XCLKDRV clk clk_src vbench 0 sg13g2_buf_1
 VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})

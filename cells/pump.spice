@@ -21,6 +21,7 @@ XMNS BS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 XMNT PO T BS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 * 2.4 pF to VDD: T follows a supply ramp and is released only when the bias is up
 XCT VDD T cap_cmim w=40u l=40u
+* 0.5/4 um: half an NBIAS unit, ramps T down at about 50 nA (31 nA at ss_cold)
 XMNR T NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * 0.3/0.5 um: reset switch only
 XMPR T EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1

@@ -63,6 +63,48 @@ Preamp starved at ss_cold with VIN = 0.5 V, and gm_1 of 4 uS at ff with VIN = 0.
    The input pair was changed from 40/1 um to 160/0.4 um with its bulk on
    VDD, which keeps it saturated over the input range.
 
+bias, pump and clkgen
+---------------------
+
+Two devices with one name in the pump
+   A duplicate instance name let ngspice run while it silently dropped one of
+   the two devices. The doubler devices were renamed.
+
+Ring oscillator that would not start
+   With one large timing capacitor on one node, the ring settled at its trip
+   point. Equal capacitors on all three nodes fixed it. An NMOS-only starved
+   ring gave too small a swing and parked the gate input at mid-rail, so both
+   sides are starved and two squaring stages follow.
+
+Schmitt-trigger relaxation oscillator
+   Every variant stopped the simulator with a too-small time step within 20
+   to 400 us. It was replaced by the plain ring.
+
+Bias current of 68 nA instead of 100 nA
+   The first bench held the test drain at 1.2 V, and channel-length
+   modulation hid the error. The bench now holds the test drain at the diode
+   voltage, and the resistors were rescaled.
+
+Pump start-up too slow at ss_cold
+   The hv NMOS switches of the doubler have body effect and bootstrap only
+   over many cycles, so VPUMP took 52 to 134 us to settle in several
+   versions. The NMOS switches are 16 um wide, and a start-up boost, timed by
+   a 2.4 pF capacitor and faded out by a half-unit sink, runs the ring up to
+   twice as fast for the first few tens of microseconds. VPUMP now settles in
+   40.4 us at ss_cold.
+
+Pump too costly to simulate
+   At 264 kHz the pump took about 180 time points a cycle and about 90% of
+   the CPU time of a whole-circuit run. It now runs at 98 kHz at tt with
+   80 pF flying capacitors and a 36 pF reservoir, about 199 pF of cap_cmim in
+   all. A 2.1 ms run of bias and pump takes 81 CPU seconds at tt.
+
+Simulator stops in the pump
+   'timestep too small' appeared during plate transitions, once at a bare
+   ring source node with almost no capacitance. 20 fF on each ring source
+   node and 5 kOhm rppd in series with each plate driver removed every stop
+   seen in 2.1 ms runs at the three corners. The cause is not proven gone.
+
 Benches
 -------
 

@@ -18,10 +18,10 @@ XRL4 l3 lb 0 rhigh w=0.5u l=67.5u
 Vload lb 0 0
 
 * Run the full 2.1 ms of a whole-circuit transient, so the analysis time printed at
-* the end can be compared with the budget. The 0.2 us step limit only matters
+* the end can be compared with the budget. The 0.1 us step limit only matters
 * between plate edges.
 .save v(vdd) v(vpump) v(xpump.phy) i(vdd) i(vload)
-.tran 0.1u 2.1m 0 0.2u
+.tran 0.1u 2.1m 0 0.1u
 
 .control
 set num_threads=1
