@@ -21,10 +21,16 @@ build/rtl/azctl: rtl/azctl.sv rtl/azctl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/azctl.sv rtl/azctl_cosim.sv
 
-# Run the project's own tests, then the sign-off
-test: all unit signoff
+# Run the project's own tests beside the sign-off, because both are long simulations
+test: all
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo "== project tests"; cat build/unit.log; \
+	test $$status -eq 0 && test $$unit_status -eq 0
 
-unit:
+unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

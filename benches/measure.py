@@ -142,7 +142,7 @@ def iin_figures(wave):
     time = wave["time"]
     vdd = wave["vdd"][-1]
     t_release = crossing(time, wave["hold"], vdd / 2, rising=False)
-    first = 18.75 * PERIOD
+    first = 14.75 * PERIOD
     last = first + 10 * PERIOD
     if t_release >= first:
         raise MeasureError(f"the trim ended at {t_release * 1e6:.1f} us, after the droop window opened")

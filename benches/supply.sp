@@ -3,13 +3,13 @@ azbuf supply current, powered down and active
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
 VDD vdd 0 pwl(0 0 10u {vdd})
-VBENCH vbench 0 pwl(0 0 10u {vdd})
 
-* Clock and enable through kit cells
+* Clock and enable through a source resistance
+* A static kit buffer on EN stopped the simulator with a too-small time step at its inner node.
 VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
-XCLKDRV clk clk_src vbench 0 sg13g2_buf_1
+RCLK clk_src clk 1k
 VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})
-XENDRV en en_src vbench 0 sg13g2_buf_1
+REN en_src en 1k
 
 * Sampled reference and load
 CHOLD vin 0 10p

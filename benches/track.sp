@@ -3,13 +3,13 @@ azbuf tracking after a full-range input step
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
 VDD vdd 0 pwl(0 0 10u {vdd})
-VBENCH vbench 0 pwl(0 0 10u {vdd})
 
-* Clock and enable through kit cells
+* Clock and enable through a source resistance
+* A static kit buffer on EN stopped the simulator with a too-small time step at its inner node.
 VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
-XCLKDRV clk clk_src vbench 0 sg13g2_buf_1
+RCLK clk_src clk 1k
 VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})
-XENDRV en en_src vbench 0 sg13g2_buf_1
+REN en_src en 1k
 
 * Reference stepping from 0.2 V to 0.5 V in mid phi1 of the eighteenth period
 VREF ref 0 pwl(0 0.2 {17.25*period} 0.2 {17.25*period+1u} 0.5)

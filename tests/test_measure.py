@@ -111,7 +111,7 @@ def test_droop_current_sign_and_size():
 def test_iin_needs_a_finished_trim():
     time = np.linspace(0, 1.92e-3, 2001)
     wave = {"time": time, "vdd": np.full_like(time, 1.2), "vin": np.full_like(time, 0.35),
-            "hold": np.where(time < 1.3e-3, 1.2, 0.0)}
+            "hold": np.where(time < 1.0e-3, 1.2, 0.0)}
     with pytest.raises(measure.MeasureError):
         measure.iin_figures(wave)
 
