@@ -24,7 +24,8 @@ XDUT vdd 0 en clk vin vout azbuf
 .include cells/azbuf_core.spice
 .include cells/azbuf.spice
 .model azctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/azctl"]
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+* abstol of 1e-14, because whole-circuit runs at ss_cold stopped with a too-small time step at 1e-13
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-14
 
 .control
 set num_threads=1
