@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/azbuf.toml
 GMID_TABLES := build/gmid/lv_nmos.csv build/gmid/lv_pmos.csv build/gmid/hv_nmos.csv build/gmid/hv_pmos.csv
 
-.PHONY: all gmid rtl test unit signoff wakeup-plot known-answer crossings clean
+.PHONY: all gmid rtl test unit signoff wakeup-plot clean
 
 all: gmid rtl
 
@@ -38,7 +38,7 @@ signoff: all
 
 # Wake-up at the typical corner with a plot of VOUT - VIN
 wakeup-plot: all
-	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --out build/wakeup-plot
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --at vin=0.35 --out build/wakeup-plot
 	$(PYTHON) doc/plot_wakeup.py build/wakeup-plot doc/wakeup_tt.png
 
 clean:

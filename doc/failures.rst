@@ -146,3 +146,19 @@ No operating point for the pm bench at ss_cold
    noise benches now set rshunt to 1e12 Ohm. The noise at ss_cold read 57.0
    nV/rtHz without it and 53.7 nV/rtHz with it, because the floating hold
    nodes settle elsewhere.
+
+Whole-circuit runs stopping at ss_cold
+   Four of five mismatch samples at ss_cold stopped with 'timestep too
+   small' between 98 and 450 us, at the abstol of 1e-13 used first. A
+   14-transistor deck of kit MOS devices from the pump's ring stops the same
+   way, so the stops come from the device model under ngspice rather than
+   from one circuit. abstol of 1e-14 let three of those samples run past
+   their stop at no extra cost, and chgtol of 1e-16 let the fourth run too,
+   but it doubled the run time, so the benches keep abstol of 1e-14 alone.
+   Runs that still stop are listed on the pending list.
+
+Looser tolerances to save CPU time
+   reltol of 1e-3 stopped at 30 us and 3e-4 at 832 us with 'timestep too
+   small', at the EN driver's inner node. The whole-circuit benches stay at
+   1e-4, and EN and CLK reach the circuit through a source resistance
+   instead of a kit buffer.

@@ -34,25 +34,64 @@ main-path offset before the narrow stabilization loop takes over.
 | VIN | input | the sampled reference on its hold capacitor |
 | VOUT | output | the buffered reference; floats while EN is low |
 
+## Blocks
+
+Each block is one subcircuit in cells/, sized from the gm/ID tables that gmid/gmid.py generates
+from the kit into build/gmid/. The tables are taken at W = 10 um, so narrow unit devices carry
+less current than the table's current density gives (about half for the 1/4 um NMOS unit), and
+their final sizes come from the block benches.
+
+| Block | Function | Current at tt, 27 C (block bench) |
+|---|---|---|
+| bias | Beta multiplier on rhigh with start-up, power-down clamps, VREF_AUX near 0.30 V | 0.42 uA |
+| pump | Starved ring oscillator at 98 kHz and a cross-coupled hv doubler on 2 x 80 pF, VPUMP about 2.27 V | 5.95 uA with a 2.59 uA load |
+| clkgen | Non-overlapping PH1 and PH2 with gaps of 204 ns, gated by EN | 0.05 uA |
+| main_amp | hv PMOS pair 100/1 um from VPUMP, lv NMOS mirror, Miller stage, degenerated lv auxiliary pair (alpha_m about 104 to 114) | 3.33 uA from VDD and 2.65 uA from VPUMP |
+| trim_dac | 6-bit binary PMOS sources steered between X1 and X2, offset-binary | 0.30 uA |
+| null_stage | hv PMOS preamp, degenerated own auxiliary pair, 50 nA OTA, S1 and S3 at a constant Vgs, C_M and C_N of 2 pF | 0.65 uA |
+| comparator | StrongARM with 0.5 pF input capacitors and a NAND SR latch | dynamic |
+| azctl | Synchroniser, two self-null periods, six SAR trials, HOLD released at a phi2 | logic, run through d_cosim |
+
+The bias current follows the beta multiplier: 100 nA a unit at tt, 63 nA at ss_cold and 184 nA at
+ff_hot.
+
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by `signoff sim` or `signoff run`
-with the kit's models, without mismatch unless a row says otherwise. No layout is drawn yet, so no
-figure is extracted. The specification's limits are in signoff/azbuf.limits.toml. The runs that
-made each figure are named in the last column.
+Every figure below comes from the schematic, simulated in ngspice with the kit's models. No
+layout is drawn yet, so no figure is extracted. The whole-circuit figures come from one `signoff run
+signoff/azbuf.toml` on a clean clone of commit ef21846 (called the CI run below); the short-bench
+figures come from `signoff sim signoff/azbuf.toml BENCH --corner C` on the same netlists. Mismatch
+rows use the kit's mismatch models with signoff's fixed seeds.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Phase margin, phi1 | at least 50 deg | 74.9 | 80.3 | 67.5 | `signoff sim signoff/azbuf.toml pm --corner C` |
-| Phase margin, phi2 | at least 50 deg | 75.3 | 80.3 | 68.0 | same run |
-| Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | `signoff sim ... noise --corner C`, a .noise estimate |
-| Trim range | at least 8 mV | 9.95 | 8.93 | 12.46 | `signoff sim ... trim --corner C` |
+| Residual offset, five mismatch samples | within +/-50 uV | -3.2 to -12.9 | not measured | -9.2 to -22.1 | CI run, wakeup bench |
+| Offset at VIN of 0.2 V and 0.5 V | within +/-50 uV | -3.2 and -7.5 | not measured | see note | `signoff sim ... wakeup`, schematic |
+| Wake-up to within 100 uV | under 1000 us | 580 to 780 | not measured | 713 | CI run, wakeup bench |
+| Input current at 70 C, VIN 0.35 V | under 5 pA (stretch 1 pA) | 0.097 | not measured | not measured | the known-answer test's run at tt |
+| Phase margin, phi1 and phi2 | at least 50 deg | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 | `signoff sim ... pm` |
+| Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | `signoff sim ... noise`, a .noise estimate |
+| Trim range | at least 8 mV | 9.95 | 8.93 | 12.46 | `signoff sim ... trim` |
+| Main auxiliary pair's correction range | (three trim steps) | 1.35 mV | 1.53 mV | 1.20 mV | `signoff sim ... trim` |
+| Bias and VPUMP start-up | under 50 us | 15.8 | 40.4 | 8.8 | `signoff sim ... startup` |
 
-The whole-circuit rows (offset, wakeup, input current, supply current, tracking) are being
-brought up and are on the pending list until a run of `signoff run` meets them.
+At ss_cold every whole-circuit run stopped with 'timestep too small' between 0.17 and 1.9 ms, so
+the rows of the whole circuit are not measured there. At ff_hot the runs at 0.2 V and 0.5 V were
+not finished when these figures were taken. The input-current runs need about 40 CPU minutes each
+with the tolerances that a picoampere measurement needs, so CI stops them at 30 minutes, and the
+figure above comes from the test that checks the bench against a known 2 pA sink. That test read
+-0.097 pA without the sink and 1.888 pA with it, a difference of 1.985 pA.
 
-Rows that are not met, and parts of the specification that are not built, are listed in
-signoff/pending, which `signoff run` prints.
+The wake-up at tt takes the six trials from 247 us to 680 us after EN, with SENSE low until the
+first trial and HOLD released at the start of a phi2. VOUT moves by about 330 uV at the phase
+edges (vout_ripple_uv), so the wake-up time is taken on the output averaged over each clock period.
+The wake-up moves VIN itself by 16.6 mV at tt, far more than the 50 uV allowed. The charge comes
+from the gate of the main input pair when its tail rises, and the fix is on the pending list.
+
+A 2.1 ms whole-circuit run takes about 13 CPU minutes at tt and 21 at ff_hot on this machine,
+against a budget of 6. Most of the time points come from the pump's 98 kHz oscillator.
+
+![VOUT - VIN during a wake-up at tt](doc/wakeup_tt.png)
 
 ## Sign-off
 
