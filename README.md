@@ -72,7 +72,7 @@ rows use the kit's mismatch models with signoff's fixed seeds.
 | Phase margin, phi1 and phi2 | at least 50 deg | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 | `signoff sim ... pm` |
 | Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | `signoff sim ... noise`, a .noise estimate |
 | Trim range | at least 8 mV | 9.95 | 8.93 | 12.46 | `signoff sim ... trim` |
-| Main auxiliary pair's correction range | (three trim steps) | 1.35 mV | 1.53 mV | 1.20 mV | `signoff sim ... trim` |
+| Main auxiliary pair's correction range | at least three trim steps (design review R4) | 1.35 mV | 1.53 mV | 1.20 mV | `signoff sim ... trim` |
 | Bias and VPUMP start-up | under 50 us | 15.8 | 40.4 | 8.8 | `signoff sim ... startup` |
 
 At ss_cold every whole-circuit run stopped with 'timestep too small' between 0.17 and 1.9 ms, so
@@ -90,6 +90,10 @@ from the gate of the main input pair when its tail rises, and the fix is on the 
 
 A 2.1 ms whole-circuit run takes about 13 CPU minutes at tt and 21 at ff_hot on this machine,
 against a budget of 6. Most of the time points come from the pump's 98 kHz oscillator.
+
+The plot below is the nominal wake-up at tt from `make wakeup-plot` (offset -10.8 uV, settled
+713 us after EN). The spikes are the phase edges, and the steps between 0.33 and 0.68 ms are the
+trim trials.
 
 ![VOUT - VIN during a wake-up at tt](doc/wakeup_tt.png)
 
