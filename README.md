@@ -66,9 +66,10 @@ rows use the kit's mismatch models with signoff's fixed seeds.
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Residual offset, five mismatch samples | within +/-50 uV | -3.2 to -12.9 | not measured | -9.2 to -22.1 | CI run, wakeup bench |
-| Offset at VIN of 0.2 V and 0.5 V | within +/-50 uV | -3.2 and -7.5 | not measured | see note | `signoff sim ... wakeup`, schematic |
+| Offset at VIN of 0.5 V | within +/-50 uV | -7.5 | not measured | see note | CI run, wakeup bench |
 | Wake-up to within 100 uV | under 1000 us | 580 to 780 | not measured | 713 | CI run, wakeup bench |
-| Input current at 70 C, VIN 0.35 V | under 5 pA (stretch 1 pA) | 0.097 | not measured | not measured | the known-answer test's run at tt |
+| Input current at 70 C, VIN 0.2, 0.35, 0.5 V | under 5 pA (stretch 1 pA) | 0.072, 0.097, 0.122 | not measured | not measured | CI run with the time-out of 75 minutes it had then |
+| Supply current, active and powered down | under 20 uA and 100 nA | 10.3 uA, 31.5 nA | tt only | tt only | CI run, supply bench |
 | Phase margin, phi1 and phi2 | at least 50 deg | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 | `signoff sim ... pm` |
 | Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | `signoff sim ... noise`, a .noise estimate |
 | Trim range | at least 8 mV | 9.95 | 8.93 | 12.46 | `signoff sim ... trim` |
@@ -76,11 +77,13 @@ rows use the kit's mismatch models with signoff's fixed seeds.
 | Bias and VPUMP start-up | under 50 us | 15.8 | 40.4 | 8.8 | `signoff sim ... startup` |
 
 At ss_cold every whole-circuit run stopped with 'timestep too small' between 0.17 and 1.9 ms, so
-the rows of the whole circuit are not measured there. At ff_hot the runs at 0.2 V and 0.5 V were
-not finished when these figures were taken. The input-current runs need about 40 CPU minutes each
-with the tolerances that a picoampere measurement needs, so CI stops them at 30 minutes, and the
-figure above comes from the test that checks the bench against a known 2 pA sink. That test read
--0.097 pA without the sink and 1.888 pA with it, a difference of 1.985 pA.
+the rows of the whole circuit are not measured there. The run at tt and 0.2 V stopped the same way
+at 0.93 ms. At ff_hot the runs at 0.2 V and 0.5 V were not finished when these figures were taken.
+The input-current runs need about 40 CPU minutes each with the tolerances that a picoampere
+measurement needs. The CI run above still allowed 75 minutes, and the committed configuration
+stops them at 30 minutes to keep CI within two hours, so the row stays on the pending list. The
+test that checks the bench against a known 2 pA sink read -0.097 pA without the sink and 1.888 pA
+with it, a difference of 1.985 pA.
 
 The wake-up at tt takes the six trials from 247 us to 680 us after EN, with SENSE low until the
 first trial and HOLD released at the start of a phi2. VOUT moves by about 330 uV at the phase
