@@ -66,9 +66,11 @@ rows use the kit's mismatch models with signoff's fixed seeds.
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Residual offset, five mismatch samples | within +/-50 uV | -3.2 to -12.9 | not measured | -9.2 to -22.1 | CI run, wakeup bench |
+| Residual offset without mismatch | within +/-50 uV | -10.8 | not measured | -18.0 | CI run, wakeup bench |
 | Offset at VIN of 0.5 V | within +/-50 uV | -7.5 | not measured | see note | CI run, wakeup bench |
 | Wake-up to within 100 uV | under 1000 us | 580 to 780 | not measured | 713 | CI run, wakeup bench |
 | Input current at 70 C, VIN 0.2, 0.35, 0.5 V | under 5 pA (stretch 1 pA) | 0.072, 0.097, 0.122 | not measured | not measured | CI run with the time-out of 75 minutes it had then |
+| Tracking after a 0.2 V to 0.5 V step in phi1 | within +/-50 uV | -7.2 | tt only | tt only | CI run, track bench |
 | Supply current, active and powered down | under 20 uA and 100 nA | 10.3 uA, 31.5 nA | tt only | tt only | CI run, supply bench |
 | Phase margin, phi1 and phi2 | at least 50 deg | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 | `signoff sim ... pm` |
 | Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | `signoff sim ... noise`, a .noise estimate |
