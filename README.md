@@ -59,7 +59,8 @@ ff_hot.
 
 Every figure below comes from the schematic, simulated in ngspice with the kit's models. No
 layout is drawn yet, so no figure is extracted. The whole-circuit figures come from one `signoff run
-signoff/azbuf.toml` on a clean clone of commit ef21846 (called the CI run below); the short-bench
+signoff/azbuf.toml` on a clean clone of commit ef21846, stopped before its end (called the CI run
+below); the short-bench
 figures come from `signoff sim signoff/azbuf.toml BENCH --corner C` on the same netlists. Mismatch
 rows use the kit's mismatch models with signoff's fixed seeds.
 
@@ -101,6 +102,9 @@ The plot below is the nominal wake-up at tt from `make wakeup-plot` (offset -10.
 trim trials.
 
 ![VOUT - VIN during a wake-up at tt](doc/wakeup_tt.png)
+
+Rows that are not met, and parts of the specification that are not built, are listed in
+signoff/pending, which `signoff run` prints.
 
 ## Sign-off
 
