@@ -39,7 +39,7 @@ signoff: all
 # Wake-up at the typical corner with a plot of VOUT - VIN
 wakeup-plot: all
 	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --at vin=0.35 --out build/wakeup-plot
-	$(PYTHON) doc/plot_wakeup.py build/wakeup-plot doc/wakeup_tt.png
+	$(PYTHON) doc/plot_wakeup.py build/wakeup-plot/spec/wakeup/tt_vin_0.35 doc/wakeup_tt.png
 
 clean:
 	rm -rf build

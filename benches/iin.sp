@@ -15,13 +15,22 @@ REN en_src en 1k
 CHOLD vin 0 10p
 .ic v(vin)={vin}
 
+* Refresh the hold capacitor from the reference for about 7 us after READY rises,
+* as the chip's sample-and-hold must, because the wake-up moves VIN by millivolts.
+* The conductance is exactly zero outside the pulse, so the bench adds no leakage.
+VREF ref 0 {vin}
+RREADY ready readyd 1Meg
+CREADY readyd 0 10p
+BREFRESH ref vin I = (v(ref) - v(vin)) * 1e-4
++ * 0.25 * (1 + tanh((v(ready) - {0.5*vdd}) / 0.02)) * (1 + tanh(({0.5*vdd} - v(readyd)) / 0.02))
+
 * Known extra sink for the bench's own check (zero in normal runs)
 ISINK vin 0 {isink}
 
 * ADC reference load
 CLOAD vout 0 20p
 
-XDUT vdd 0 en clk vin vout azbuf
+XDUT vdd 0 en clk vin vout ready azbuf
 
 .include cells/azbuf_core.spice
 .include cells/azbuf.spice
@@ -29,16 +38,22 @@ XDUT vdd 0 en clk vin vout azbuf
 
 * Tighten the tolerances, because the default abstol of 1 pA equals the stretch limit
 .option method=gear abstol=1e-15 reltol=1e-5 vntol=1e-8
+* 1 fF on every node, a lower bound on its wire capacitance. The bare inner nodes of kit
+* standard cells, driven through a source resistance, stopped ngspice with a too-small time step.
+.option cshunt=1e-15
 
 .control
 set num_threads=1
+* Restore the analog truncation tolerance. ngspice lowers trtol from 7 to 1 when the
+* circuit holds code models, and this bench's tight reltol already keeps its steps short.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vin) v(xdut.hold)
+save v(vdd) v(vin) v(xdut.hold) v(ready)
 tran 1u 1.66m
 
 * Hand the waveforms to the measurement script
 let hold = v(xdut.hold)
-wrdata iin.txt vdd vin hold
+wrdata iin.txt vdd vin hold ready
 .endc
 .end

@@ -11,6 +11,7 @@ import numpy as np
 PERIOD = 1 / 15e3
 SETTLE_BAND = 100e-6
 HOLD_CAPACITANCE = 10e-12
+REFRESH_TIME = 10e-6
 
 
 class MeasureError(Exception):
@@ -108,27 +109,40 @@ def settled_period_end(time, value, final, band, period=PERIOD):
 
 
 def wakeup_figures(wave):
-    """Offset over the last ten periods, wake-up time and the wake-up events."""
+    """Offset over the last ten periods, wake-up time and the wake-up events.
+
+    The bench refreshes the hold capacitor from the reference when READY rises, so VIN
+    before READY shows the wake-up's kick and VIN after it the refreshed reference."""
     time = wave["time"]
     vdd = wave["vdd"][-1]
     t_en = crossing(time, wave["en"], vdd / 2, rising=True)
     stop = time[-1]
     start = stop - 10 * PERIOD
+    t_ready = crossing(time, wave["ready"], vdd / 2, rising=True, after=t_en)
+    if t_ready + REFRESH_TIME >= start:
+        raise MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, too late for a refresh before the offset window")
     offset = window_mean(time, wave["vout"] - wave["vin"], start, stop)
     final = window_mean(time, wave["vout"], start, stop)
     t_settled = settled_period_end(time, wave["vout"], final, SETTLE_BAND)
     t_sense = crossing(time, wave["sense"], vdd / 2, rising=True, after=t_en)
     t_release = crossing(time, wave["hold"], vdd / 2, rising=False, after=t_en)
-    shift = value_at(time, wave["vin"], stop) - value_at(time, wave["vin"], t_en)
+    shift = value_at(time, wave["vin"], t_ready) - value_at(time, wave["vin"], t_en)
+    vin_error = window_mean(time, wave["vin"] - wave["ref"], start, stop)
+    ref_error = window_mean(time, wave["vout"] - wave["ref"], start, stop)
     window = time >= start
     ripple = np.max(np.abs(wave["vout"][window] - final))
+    vpump_min = np.min(wave["vpump"][window])
     return {
         "offset_uv": offset * 1e6,
         "wakeup_us": (t_settled - t_en) * 1e6,
         "sense_us": (t_sense - t_en) * 1e6,
         "release_us": (t_release - t_en) * 1e6,
+        "ready_us": (t_ready - t_en) * 1e6,
         "vin_shift_uv": shift * 1e6,
+        "vin_error_uv": vin_error * 1e6,
+        "ref_error_uv": ref_error * 1e6,
         "vout_ripple_uv": ripple * 1e6,
+        "vpump_min_v": float(vpump_min),
     }
 
 
@@ -142,10 +156,13 @@ def iin_figures(wave):
     time = wave["time"]
     vdd = wave["vdd"][-1]
     t_release = crossing(time, wave["hold"], vdd / 2, rising=False)
+    t_ready = crossing(time, wave["ready"], vdd / 2, rising=True)
     first = 14.75 * PERIOD
     last = first + 10 * PERIOD
     if t_release >= first:
         raise MeasureError(f"the trim ended at {t_release * 1e6:.1f} us, after the droop window opened")
+    if t_ready + REFRESH_TIME >= first:
+        raise MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, too late for a refresh before the droop window")
     current = droop_current(time, wave["vin"], first, last)
     return {"iin_signed_pa": current * 1e12, "iin_pa": abs(current) * 1e12}
 
@@ -262,8 +279,8 @@ def trim_figures(folder):
 
 
 BENCHES = {
-    "wakeup": (["vdd", "en", "vin", "vout", "sense", "hold"], wakeup_figures),
-    "iin": (["vdd", "vin", "hold"], iin_figures),
+    "wakeup": (["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump"], wakeup_figures),
+    "iin": (["vdd", "vin", "hold", "ready"], iin_figures),
     "track": (["vdd", "vin", "vout", "hold"], track_figures),
     "supply": (["vdd", "en", "idd", "hold"], supply_figures),
 }

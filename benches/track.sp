@@ -19,13 +19,16 @@ CHOLD vin 0 10p
 * ADC reference load
 CLOAD vout 0 20p
 
-XDUT vdd 0 en clk vin vout azbuf
+XDUT vdd 0 en clk vin vout ready azbuf
 
 .include cells/azbuf_core.spice
 .include cells/azbuf.spice
 .model azctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/azctl"]
 * abstol of 1e-14, because whole-circuit runs at ss_cold stopped with a too-small time step at 1e-13
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-14
+* 1 fF on every node, a lower bound on its wire capacitance. The bare inner nodes of kit
+* standard cells, driven through a source resistance, stopped ngspice with a too-small time step.
+.option cshunt=1e-15
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 azbuf wake-up and residual offset
-.param vin=0.35 en_at=20u period={1/15k}
+.param vin=0.35 en_at=20u en_rise=5n period={1/15k}
 .param tstop=2.1m
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
@@ -9,34 +9,48 @@ VDD vdd 0 pwl(0 0 10u {vdd})
 * A static kit buffer on EN stopped the simulator with a too-small time step at its inner node.
 VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 RCLK clk_src clk 1k
-VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})
+* en_at=1n with en_rise=10u ties EN to the ramping supply
+VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+en_rise} {vdd})
 REN en_src en 1k
 
 * Sampled reference on the bench hold capacitor
 CHOLD vin 0 10p
 .ic v(vin)={vin}
 
+* Refresh the hold capacitor from the reference for about 7 us after READY rises,
+* as the chip's sample-and-hold must, because the wake-up moves VIN by millivolts.
+* The conductance is exactly zero outside the pulse, so the bench adds no leakage.
+VREF ref 0 {vin}
+RREADY ready readyd 1Meg
+CREADY readyd 0 10p
+BREFRESH ref vin I = (v(ref) - v(vin)) * 1e-4
++ * 0.25 * (1 + tanh((v(ready) - {0.5*vdd}) / 0.02)) * (1 + tanh(({0.5*vdd} - v(readyd)) / 0.02))
+
 * ADC reference load
 CLOAD vout 0 20p
 
-XDUT vdd 0 en clk vin vout azbuf
+XDUT vdd 0 en clk vin vout ready azbuf
 
 .include cells/azbuf_core.spice
 .include cells/azbuf.spice
 .model azctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/azctl"]
 * abstol of 1e-14, because whole-circuit runs at ss_cold stopped with a too-small time step at 1e-13
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-14
+* 1 fF on every node, a lower bound on its wire capacitance. The bare inner nodes of kit
+* standard cells, driven through a source resistance, stopped ngspice with a too-small time step.
+.option cshunt=1e-15
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) v(vin) v(vout) v(xdut.sense) v(xdut.hold)
+save v(vdd) v(en) v(vin) v(vout) v(xdut.sense) v(xdut.hold) v(ready) v(ref) v(xdut.vpump)
 tran 1u 2.1m
 
 * Hand the waveforms to the measurement script
 let sense = v(xdut.sense)
 let hold = v(xdut.hold)
-wrdata wakeup.txt vdd en vin vout sense hold
+let vpump = v(xdut.vpump)
+wrdata wakeup.txt vdd en vin vout sense hold ready ref vpump
 .endc
 .end

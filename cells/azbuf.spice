@@ -1,7 +1,10 @@
 * Auto-zero-stabilized reference buffer
-.subckt azbuf VDD VSS EN CLK VIN VOUT
+.subckt azbuf VDD VSS EN CLK VIN VOUT READY
 
 XPUMP VDD VSS EN nbias vpump pump
 XCORE VDD VSS vpump nbias EN CLK VIN VOUT VOUT sense hold strobe cmp trim0 trim1 trim2 trim3 trim4 trim5 azbuf_core
-XCTL VDD VSS CLK EN cmp trim0 trim1 trim2 trim3 trim4 trim5 sense hold strobe ready azctl
+
+* Hold the sequencer in reset until the supply is good, so EN tied to VDD still clears it
+XPOR VDD VSS EN enlogic por
+XCTL VDD VSS CLK enlogic cmp trim0 trim1 trim2 trim3 trim4 trim5 sense hold strobe READY azctl
 .ends

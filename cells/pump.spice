@@ -60,6 +60,9 @@ XCD3 D3 VSS cap_cmim w=3.7u l=3.7u
 * 0.15/4 um: weak first stage, crowbar current near 0.1 uA on the slow ramp (lv_pmos L = 4 um, 0.15 uA/um at Vsg 0.45 V)
 XMPQ Q R3 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1
 XMNQ Q R3 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
+* 20 fF on the first stage's output. Left bare, this slow node stopped ngspice with a
+* too-small time step as the ring edge passed through.
+XCQ Q VSS cap_cmim w=3.7u l=3.7u
 * 0.3/0.5 um: second stage, its input already moves about 10 times faster
 XMPZ Z Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMNZ Z Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
@@ -71,8 +74,11 @@ XKN2 R2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XKP3 R3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xenb ENB EN VDD VSS sg13g2_inv_1
 
-* gate and drive the bottom plates
-Xgate PHY Z EN VDD VSS sg13g2_nand2_1
+* drive the bottom plates
+* A plain inverter takes the ring's edge, because the parked ring already holds the plates
+* in power-down. A NAND with EN here stopped ngspice with a too-small time step at its
+* inputs on the slow ring edge.
+Xgate PHY Z VDD VSS sg13g2_inv_1
 Xdrva DRVA PHY VDD VSS sg13g2_inv_1
 Xdrvb DRVB PHY VDD VSS sg13g2_buf_1
 * 5 kOhm: limits the driver current into the flying caps. With bare drivers,

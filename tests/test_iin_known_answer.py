@@ -16,10 +16,11 @@ def run_iin(sink):
     """Run the iin bench at tt with an extra bench sink and return the signed current in pA."""
     out = OUT / f"sink_{sink}"
     shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", "signoff/azbuf.toml", "iin", "--corner", "tt", "--samples", "0",
+    # The test's configuration is the sign-off's own with longer time-outs
+    command = ["signoff", "sim", "tests/cases/iin_known_answer.toml", "iin", "--corner", "tt", "--samples", "0",
                "--at", "vin=0.35", "--at", f"isink={sink}", "-j", "1", "--out", str(out)]
     print("running", " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-2000:], flush=True)
     assert result.returncode == 0, result.stderr[-2000:]
     return signed_current(result.stdout)

@@ -21,29 +21,62 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def wake_waveforms(offset, settle_at, en_at=20e-6, stop=2.1e-3, vin=0.35):
-    """A wake-up run: VOUT decays onto VIN plus an offset and settles at a known time."""
+def wake_waveforms(offset, settle_at, en_at=20e-6, stop=2.1e-3, vin=0.35, kick=16e-3, ready_at=680e-6,
+                   refreshed=True):
+    """A wake-up run: VIN is kicked at EN and refreshed at READY, and VOUT settles at a known time."""
     time = np.linspace(0, stop, 42001)
     vdd = np.full_like(time, 1.2)
     en = np.where(time > en_at, 1.2, 0.0)
-    vin_wave = np.full_like(time, vin)
+    ready = np.where(time > en_at + ready_at, 1.2, 0.0)
+    kicked = (time > en_at + 5e-6) & ((time < en_at + ready_at + 5e-6) | (not refreshed))
+    vin_wave = vin + np.where(kicked, kick, 0.0)
     # Error of 1 mV until the settling instant, then the offset alone
-    vout = vin + offset + np.where(time < settle_at, 1e-3, 0.0)
+    vout = vin_wave + offset + np.where(time < settle_at, 1e-3, 0.0)
     sense = np.where(time > en_at + 200e-6, 1.2, 0.0)
     hold = np.where(time > en_at + 640e-6, 0.0, 1.2)
-    return {"time": time, "vdd": vdd, "en": en, "vin": vin_wave, "vout": vout, "sense": sense, "hold": hold}
+    return {"time": time, "vdd": vdd, "en": en, "vin": vin_wave, "vout": vout, "sense": sense, "hold": hold,
+            "ready": ready, "ref": np.full_like(time, vin),
+            "vpump": 2.2 - 0.1 * (np.sin(2 * np.pi * 98e3 * time) > 0.9)}
 
 
 def test_wakeup_known_answer(tmp_path):
-    wave = wake_waveforms(offset=30e-6, settle_at=700e-6)
+    wave = wake_waveforms(offset=30e-6, settle_at=800e-6)
     write_table(tmp_path / "wakeup.txt", wave)
-    table = measure.read_table(tmp_path / "wakeup.txt", ["vdd", "en", "vin", "vout", "sense", "hold"])
+    names = ["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump"]
+    table = measure.read_table(tmp_path / "wakeup.txt", names)
     figures = measure.wakeup_figures(table)
     assert figures["offset_uv"] == pytest.approx(30, abs=0.5)
-    # The 1 mV error ends at 700 us, inside the period that ends at 733.3 us
-    assert figures["wakeup_us"] == pytest.approx(11 * PERIOD * 1e6 - 20, abs=1)
+    # The 1 mV error ends at 800 us, inside the period that ends at 800.0 us
+    assert figures["wakeup_us"] == pytest.approx(12 * PERIOD * 1e6 - 20, abs=1)
     assert figures["sense_us"] == pytest.approx(200, abs=1)
     assert figures["release_us"] == pytest.approx(640, abs=1)
+    assert figures["ready_us"] == pytest.approx(680, abs=1)
+    assert figures["vin_shift_uv"] == pytest.approx(16000, abs=1)
+    assert figures["vin_error_uv"] == pytest.approx(0, abs=0.5)
+    assert figures["ref_error_uv"] == pytest.approx(30, abs=0.5)
+    assert figures["vpump_min_v"] == pytest.approx(2.1, abs=1e-9)
+
+
+def test_wakeup_without_refresh_shows_the_kick():
+    wave = wake_waveforms(offset=-30e-6, settle_at=800e-6, kick=-5e-3, refreshed=False)
+    figures = measure.wakeup_figures(wave)
+    assert figures["offset_uv"] == pytest.approx(-30, abs=0.5)
+    assert figures["vin_shift_uv"] == pytest.approx(-5000, abs=1)
+    assert figures["vin_error_uv"] == pytest.approx(-5000, abs=1)
+    assert figures["ref_error_uv"] == pytest.approx(-5030, abs=1)
+
+
+def test_wakeup_late_ready_fails():
+    wave = wake_waveforms(offset=0, settle_at=800e-6, ready_at=1.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup_figures(wave)
+
+
+def test_wakeup_without_ready_fails():
+    wave = wake_waveforms(offset=0, settle_at=800e-6)
+    wave["ready"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup_figures(wave)
 
 
 def test_wakeup_offset_sign():
@@ -60,7 +93,7 @@ def test_wakeup_still_moving_fails():
 
 
 def test_wakeup_never_moving_fails():
-    wave = wake_waveforms(offset=0, settle_at=0)
+    wave = wake_waveforms(offset=0, settle_at=0, kick=0)
     with pytest.raises(measure.MeasureError):
         measure.wakeup_figures(wave)
 
@@ -111,9 +144,31 @@ def test_droop_current_sign_and_size():
 def test_iin_needs_a_finished_trim():
     time = np.linspace(0, 1.92e-3, 2001)
     wave = {"time": time, "vdd": np.full_like(time, 1.2), "vin": np.full_like(time, 0.35),
-            "hold": np.where(time < 1.0e-3, 1.2, 0.0)}
+            "hold": np.where(time < 1.0e-3, 1.2, 0.0), "ready": np.where(time < 1.0e-3, 0.0, 1.2)}
     with pytest.raises(measure.MeasureError):
         measure.iin_figures(wave)
+
+
+def iin_waveforms(current, ready_at=700e-6):
+    """An input-current run: the hold capacitor droops at a known current after the refresh."""
+    time = np.linspace(0, 1.66e-3, 16601)
+    vin = 0.35 - current / measure.HOLD_CAPACITANCE * np.clip(time - ready_at, 0, None)
+    return {"time": time, "vdd": np.full_like(time, 1.2), "vin": vin,
+            "hold": np.where(time < ready_at, 1.2, 0.0), "ready": np.where(time < ready_at, 0.0, 1.2)}
+
+
+def test_iin_known_answer_in_both_signs():
+    figures = measure.iin_figures(iin_waveforms(3e-12))
+    assert figures["iin_signed_pa"] == pytest.approx(3, rel=1e-3)
+    assert figures["iin_pa"] == pytest.approx(3, rel=1e-3)
+    figures = measure.iin_figures(iin_waveforms(-1.5e-12))
+    assert figures["iin_signed_pa"] == pytest.approx(-1.5, rel=1e-3)
+    assert figures["iin_pa"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_iin_late_ready_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.iin_figures(iin_waveforms(1e-12, ready_at=0.978e-3))
 
 
 def test_supply_figures():
