@@ -105,6 +105,36 @@ Simulator stops in the pump
    node and 5 kOhm rppd in series with each plate driver removed every stop
    seen in 2.1 ms runs at the three corners. The cause is not proven gone.
 
+Simulator stops at the plate-drive gate
+   Whole-circuit runs still stopped with 'timestep too small' as the ring's
+   slow edge passed through the squaring stages. A pump-only deck stopped
+   the same way at 349 us at tt, with the trouble at EN, an input of the
+   NAND that gated the plate drive. The NAND was replaced by an inverter,
+   because the parked ring already holds the plates still in power-down,
+   and 20 fF of cap_cmim was placed on the first squaring stage's output.
+   Pump-only runs of 2.1 ms then passed at all three corners.
+
+por
+---
+
+Power-on threshold spread of 0.37 V over the corners
+   A stack of two gate voltages at a fixed current moved with both
+   thresholds. The reference current is now the leakage of an lv NMOS with
+   its gate at VSS, which rises from ss_cold to ff_hot about as fast as the
+   hv thresholds fall, and the trip stays between 0.85 and 0.92 V.
+
+Late trip on a slow ramp at ss_cold
+   Only 11 pA of leakage had to charge the detector nodes, so a 1 ms ramp
+   tripped at 1.05 V against 0.83 V in DC. A wider leakage device, smaller
+   hv PMOS diodes and 10 fF from the comparison node to VDD bring the ramp
+   trip within 35 mV of the DC trip.
+
+Reset released too late on a falling supply at ss_cold
+   The supply fell to 0.43 V before ENLOGIC dropped. The device that clears
+   the delay capacitor is now an lv NMOS and the permanent copy a full unit,
+   so the release comes at 0.65 V. The static current rose from 5.6 to
+   6.9 nA at tt.
+
 Benches
 -------
 
@@ -162,3 +192,74 @@ Looser tolerances to save CPU time
    small', at the EN driver's inner node. The whole-circuit benches stay at
    1e-4, and EN and CLK reach the circuit through a source resistance
    instead of a kit buffer.
+
+Whole-circuit runs three times slower than the analog circuit alone
+   ngspice lowers its truncation tolerance trtol from 7 to 1 when a circuit
+   holds code models, and the sequencer's bridges are code models. A 0.3 ms
+   piece of the wake-up at tt took 145 CPU seconds and 15335 time points,
+   against 56 seconds and 3797 points with xtrtol set back to 7. With the
+   larger steps, however, six of seven whole-circuit runs stopped with
+   'timestep too small', each as the pump's ring edge reached the plate
+   drivers. On one case that stopped at the same instant every time, 50 fF
+   on CLK and EN and 100 Newton iterations a step did not help, while
+   20 fF on the plate-drive inverter's input and output, the trapezoidal
+   method, or reltol of 5e-5 each let the run finish. None of these was
+   tried on more than that case, so the wakeup, track and supply benches
+   keep ngspice's lowered trtol. The iin bench, whose reltol of 1e-5
+   already keeps its steps short, sets xtrtol back to 7. A later wake-up at
+   ss_cold and 0.5 V with xtrtol of 7 and 20 fF on the plate-drive
+   inverter's input and output stopped at 182 us, and one ss_cold mismatch
+   sample still stops with the lowered trtol, so the stops are not cured.
+
+Wake-up moving the held reference by 16.6 mV
+   The main pair's source and well rise from ground to about 1.2 V when EN
+   rises, and their gate charge lands on the hold capacitor. No sizing
+   removes 0.2 fC of accuracy from 166 fC, so the macro now brings READY
+   out as a port, and the hold capacitor must be refreshed after READY
+   rises. The wakeup and iin benches refresh it for about 7 us from the
+   reference through 10 kOhm.
+
+
+Whole-circuit runs too slow for the CPU budget
+   A 2.1 ms run at tt takes about 13 CPU minutes against a budget of 6. A
+   0.4 ms piece of the wake-up at tt, run alone on an idle machine, took
+   165 s, 21077 accepted and 9818 rejected time points, and 90% of the time
+   in loading the PSP models of about 300 devices. With the pump replaced
+   by a DC source, for this diagnosis only, the same piece took 34 s, so
+   the pump's edges and ring ramps cost 80% of the run. Four attempts on
+   the same piece: trtol of 7 took 113 s, but all nine ss_cold wake-ups and
+   the ff_hot wake-up then stopped with 'timestep too small'; the
+   trapezoidal method took 130 s; twice the ring capacitance, which halves
+   the pump's frequency, took 105 s but doubled VPUMP's ripple to 248 mV at
+   tt, beyond the 5% band of the start-up row; reltol of 1e-3 stopped at
+   22 us. None is adopted, and the row stays on the pending list.
+
+Input-current runs too slow for CI
+   With reltol of 1e-5 and ngspice's lowered trtol, an input-current run
+   took about 40 CPU minutes at tt, and in CI both runs of the known-answer
+   test ran out of their 30 minutes. With trtol set back to 7 the same run
+   took 28.6 minutes on a loaded machine. With reltol of 1e-4 as well, the
+   run at tt took 9.3 minutes and read -0.097 pA without the bench sink and
+   1.888 pA with 2 pA, against -0.121 and 1.864 pA with reltol of 1e-5, the
+   same 1.985 pA difference; but four of eight runs at the three corners
+   then stopped with 'timestep too small', between 30 us and 1.07 ms. The
+   bench keeps reltol of 1e-5 with trtol of 7, and the known-answer test
+   runs under its own configuration with three times the time-out.
+
+Whole-circuit runs that stop with trtol of 7
+   Eighteen 250 us wake-ups (three corners, VIN of 0.2, 0.35 and 0.5 V, EN
+   at 20 and 23 us) with trtol of 7, reltol of 1e-4, vntol of 1e-8 and
+   abstol of 1e-15 were run under each change below, counting the runs that
+   stopped with 'timestep too small'. As they were: 3 of 18. abstol of
+   1e-12: 3 of the 12 finished before the count was stopped. The
+   trapezoidal method: 8 of 16. itl4 of 30: the one stop seen came at the
+   same instant as before. 10 fF on every node instead of 1 fF: 1 of 16,
+   but four of five full ss_cold mismatch wake-ups still stopped. With the
+   sequencer's code models taken out and its outputs tied, for diagnosis
+   only: 2 of 8, so the logic bridges are not the cause. Two stops were
+   read node by node: one came as the pump ring's slow edge passed the
+   squaring stages into the plate-drive inverter, the other as the
+   clock generator's slow RC delay node passed the threshold of the kit
+   inverter after it. Both are slow ramps into a fast kit gate inside a
+   loop. None of the changes is adopted, and the whole-circuit benches
+   keep ngspice's lowered trtol.

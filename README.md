@@ -18,9 +18,10 @@ main-path offset before the narrow stabilization loop takes over.
                   |          ^ VCM (hold)                              ^ TRIM[5:0]              |
                   |  +-------+-------------- null_stage --------------+   |                     |
                   +->| S1 / S3 bootstrapped lv NMOS, hv PMOS preamp   |   |                     |
-       VOUT -------->| own aux pair, low-gm OTA -> C_M (phi1), C_N (phi2)|---+--> comparator --> azctl
+       VOUT -------->| own aux pair, low-gm OTA -> C_M (phi1), C_N (phi2)|---+--> comparator --> azctl --> READY
                      +--------------------------------------------------+        (SAR, sequencer)
    bias (beta multiplier)   pump (ring oscillator, doubler -> VPUMP)   clkgen (phi1, phi2)
+   por (supply detector and delay: EN and supply-good -> azctl)
 ```
 
 ## Ports
@@ -33,6 +34,13 @@ main-path offset before the narrow stabilization loop takes over.
 | CLK | input | 15 kHz auto-zero clock |
 | VIN | input | the sampled reference on its hold capacitor |
 | VOUT | output | the buffered reference; floats while EN is low |
+| READY | output | rises when the trim has finished; refresh the hold capacitor after it rises |
+
+Each wake-up moves the held reference by 14 to 20 mV, because the main input pair's source and
+well rise from ground with the tail, and their gate charge lands on the hold capacitor. Refresh the
+hold capacitor from the reference after READY rises and before you use VOUT. The benches refresh it
+for about 7 us through 10 kOhm, which leaves VIN 12 to 19 uV from the reference at tt (vin_error_uv
+of the wakeup bench).
 
 ## Blocks
 
@@ -44,6 +52,7 @@ their final sizes come from the block benches.
 | Block | Function | Current at tt, 27 C (block bench) |
 |---|---|---|
 | bias | Beta multiplier on rhigh with start-up, power-down clamps, VREF_AUX near 0.30 V | 0.42 uA |
+| por | Supply detector referenced to an lv NMOS's leakage, trip at 0.85 to 0.92 V, then a delay of 10 to 20 us; gives the sequencer EN and supply-good | 6.9 nA |
 | pump | Starved ring oscillator at 98 kHz and a cross-coupled hv doubler on 2 x 80 pF, VPUMP about 2.27 V | 5.95 uA with a 2.59 uA load |
 | clkgen | Non-overlapping PH1 and PH2 with gaps of 204 ns, gated by EN | 0.05 uA |
 | main_amp | hv PMOS pair 100/1 um from VPUMP, lv NMOS mirror, Miller stage, degenerated lv auxiliary pair (alpha_m about 104 to 114) | 3.33 uA from VDD and 2.65 uA from VPUMP |
@@ -58,46 +67,50 @@ ff_hot.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice with the kit's models. No
-layout is drawn yet, so no figure is extracted. The whole-circuit figures come from one `signoff run
-signoff/azbuf.toml` on a clean clone of commit ef21846, stopped before its end (called the CI run
-below); the short-bench
-figures come from `signoff sim signoff/azbuf.toml BENCH --corner C` on the same netlists. Mismatch
-rows use the kit's mismatch models with signoff's fixed seeds.
+layout is drawn yet, so no figure is extracted. The figures come from `signoff sim
+signoff/azbuf.toml BENCH --corner C` runs on the netlists and benches of this commit, one run folder
+each, with signoff's fixed mismatch seeds where a row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Residual offset, five mismatch samples | within +/-50 uV | -3.2 to -12.9 | not measured | -9.2 to -22.1 | CI run, wakeup bench |
-| Residual offset without mismatch | within +/-50 uV | -10.8 | not measured | -18.0 | CI run, wakeup bench |
-| Offset at VIN of 0.5 V | within +/-50 uV | -7.5 | not measured | see note | CI run, wakeup bench |
-| Wake-up to within 100 uV | under 1000 us | 580 to 780 | not measured | 713 | CI run, wakeup bench |
-| Input current at 70 C, VIN 0.2, 0.35, 0.5 V | under 5 pA (stretch 1 pA) | 0.072, 0.097, 0.122 | not measured | not measured | CI run with the time-out of 75 minutes it had then |
-| Tracking after a 0.2 V to 0.5 V step in phi1 | within +/-50 uV | -7.2 | tt only | tt only | CI run, track bench |
-| Supply current, active and powered down | under 20 uA and 100 nA | 10.3 uA, 31.5 nA | tt only | tt only | CI run, supply bench |
-| Phase margin, phi1 and phi2 | at least 50 deg | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 | `signoff sim ... pm` |
-| Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | `signoff sim ... noise`, a .noise estimate |
-| Trim range | at least 8 mV | 9.95 | 8.93 | 12.46 | `signoff sim ... trim` |
-| Main auxiliary pair's correction range | at least three trim steps (design review R4) | 1.35 mV | 1.53 mV | 1.20 mV | `signoff sim ... trim` |
-| Bias and VPUMP start-up | under 50 us | 15.8 | 40.4 | 8.8 | `signoff sim ... startup` |
+| Residual offset without mismatch, VIN 0.35 V | within +/-50 uV | -10.2 | +1.6 | -17.9 | wakeup bench |
+| Residual offset at VIN 0.2 and 0.5 V | within +/-50 uV | -2.6, -7.5 | +4.4, -4.7 | not measured | wakeup bench |
+| Offset after a wake-up with EN tied to the ramping supply | within +/-50 uV | -4.7 | tt only | tt only | wakeup bench |
+| Wake-up to within 100 uV | under 1000 us | 713 | 780 | 713 | wakeup bench |
+| VOUT minus the original reference, hold capacitor refreshed at READY | within +/-50 uV | 1.7 | 29.5 | -9.0 | wakeup bench |
+| Lowest VPUMP over the last ten periods | at least 1.40 V | 2.20 | 1.98 | 2.40 | wakeup bench |
+| Input current at 70 C, VIN 0.2, 0.35, 0.5 V | under 5 pA (stretch 1 pA) | 0.072, 0.121, 0.187 | 0.149 at 0.2 V | 0.023 at 0.5 V | iin bench |
+| Tracking after a 0.2 V to 0.5 V step in phi1 | within +/-50 uV | -6.8 | tt only | tt only | track bench |
+| Supply current, active and powered down | under 20 uA and 100 nA | 10.30 uA, 38.4 nA | tt only | tt only | supply bench |
+| Phase margin, phi1 and phi2 | at least 50 deg | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 | pm bench |
+| The same at VIN 0.5 V with VPUMP at 1.98 V | at least 50 deg | 74.8, 75.2 | 79.8, 80.2 | 67.3, 67.7 | pm bench |
+| Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | noise bench, a .noise estimate |
+| The same at VIN 0.5 V with VPUMP at 1.98 V | at most 60 nV/rtHz | 43.7 | 53.5 | 37.3 | noise bench |
+| Trim range | at least 8 mV | 9.95 | 8.93 | 12.46 | trim bench |
+| Main auxiliary pair's correction range | at least three trim steps (design review R4) | 1.35 mV | 1.53 mV | 1.20 mV | trim bench |
+| Bias and VPUMP start-up | under 50 us | 15.8 | 40.7 | 8.9 | startup bench |
+| Power-on reset: supply at which the enable rises on a 1 ms ramp | 0.75 to 1.05 V | 0.891 | 0.936 | 0.875 | por block bench |
+| Power-on reset: release after a 10 us ramp | under 50 us | 9.1 | 16.2 | 6.5 | por block bench |
 
-At ss_cold every whole-circuit run stopped with 'timestep too small' between 0.17 and 1.9 ms, so
-the rows of the whole circuit are not measured there. The run at tt and 0.2 V stopped the same way
-at 0.93 ms. At ff_hot the runs at 0.2 V and 0.5 V were not finished when these figures were taken.
-The input-current runs need about 40 CPU minutes each with the tolerances that a picoampere
-measurement needs. The CI run above still allowed 75 minutes, and the committed configuration
-stops them at 30 minutes to keep CI within two hours, so the row stays on the pending list. The
-test that checks the bench against a known 2 pA sink read -0.097 pA without the sink and 1.888 pA
-with it, a difference of 1.985 pA.
+The mismatch samples of the offset row are not in the table: at ss_cold one of the two samples run
+most recently stopped with 'timestep too small' at 448 us, and a CI run has not yet finished them at
+all three corners. The ff_hot runs at 0.2 and 0.5 V take close to their time-out on a loaded
+machine. The input-current row is measured at tt at all three inputs; at the other corners only
+the inputs shown have been run. The known-answer test of the iin bench read -0.121 pA without the
+bench sink and 1.864 pA with 2 pA, a difference of 1.985 pA.
 
 The wake-up at tt takes the six trials from 247 us to 680 us after EN, with SENSE low until the
-first trial and HOLD released at the start of a phi2. VOUT moves by about 330 uV at the phase
-edges (vout_ripple_uv), so the wake-up time is taken on the output averaged over each clock period.
-The wake-up moves VIN itself by 16.6 mV at tt, far more than the 50 uV allowed. The charge comes
-from the gate of the main input pair when its tail rises, and the fix is on the pending list.
+first trial and HOLD released at the start of a phi2. READY rises at 680 us. VOUT moves by about
+490 uV at the phase edges (vout_ripple_uv), so the wake-up time is taken on the output averaged
+over each clock period. The wake-up moves VIN itself by 16.3 mV at tt (vin_shift_uv) before the
+bench refreshes the hold capacitor; after the refresh, VOUT lies 1.7 uV from the original reference.
 
 A 2.1 ms whole-circuit run takes about 13 CPU minutes at tt and 21 at ff_hot on this machine,
-against a budget of 6. Most of the time points come from the pump's 98 kHz oscillator.
+against a budget of 6. The pump's 98 kHz oscillator costs 80% of the time points; the attempts to
+cut the time are in the design failures, under Benches, and the row is on the pending list. The
+input-current runs, with their tight tolerances, take 23 to 40 minutes each on a loaded machine.
 
-The plot below is the nominal wake-up at tt from `make wakeup-plot` (offset -10.8 uV, settled
+The plot below is the nominal wake-up at tt from `make wakeup-plot` (offset -10.2 uV, settled
 713 us after EN). The spikes are the phase edges, and the steps between 0.33 and 0.68 ms are the
 trim trials.
 
