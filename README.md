@@ -67,37 +67,38 @@ ff_hot.
 ## Results
 
 Every figure below comes from the schematic, simulated in ngspice with the kit's models. No
-layout is drawn yet, so no figure is extracted. The figures come from `signoff sim
-signoff/azbuf.toml BENCH --corner C` runs on the netlists and benches of this commit, one run folder
-each, with signoff's fixed mismatch seeds where a row has samples.
+layout is drawn yet, so no figure is extracted. The figures come from one run of `.ci/run` on a
+clean clone of commit 8c62ab6 with an empty HOME (called the CI run below). It took 101 minutes
+on eight cores and ended SIGNOFF OPEN, with every failed item on the pending list. Mismatch rows
+use the kit's mismatch models with signoff's fixed seeds.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Residual offset without mismatch, VIN 0.35 V | within +/-50 uV | -10.2 | +1.6 | -17.9 | wakeup bench |
-| Residual offset at VIN 0.2 and 0.5 V | within +/-50 uV | -2.6, -7.5 | +4.4, -4.7 | not measured | wakeup bench |
-| Offset after a wake-up with EN tied to the ramping supply | within +/-50 uV | -4.7 | tt only | tt only | wakeup bench |
-| Wake-up to within 100 uV | under 1000 us | 713 | 780 | 713 | wakeup bench |
-| VOUT minus the original reference, hold capacitor refreshed at READY | within +/-50 uV | 1.7 | 29.5 | -9.0 | wakeup bench |
-| Lowest VPUMP over the last ten periods | at least 1.40 V | 2.20 | 1.98 | 2.40 | wakeup bench |
-| Input current at 70 C, VIN 0.2, 0.35, 0.5 V | under 5 pA (stretch 1 pA) | 0.072, 0.121, 0.187 | 0.149 at 0.2 V | 0.023 at 0.5 V | iin bench |
-| Tracking after a 0.2 V to 0.5 V step in phi1 | within +/-50 uV | -6.8 | tt only | tt only | track bench |
-| Supply current, active and powered down | under 20 uA and 100 nA | 10.30 uA, 38.4 nA | tt only | tt only | supply bench |
-| Phase margin, phi1 and phi2 | at least 50 deg | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 | pm bench |
-| The same at VIN 0.5 V with VPUMP at 1.98 V | at least 50 deg | 74.8, 75.2 | 79.8, 80.2 | 67.3, 67.7 | pm bench |
-| Input noise at 50 kHz | at most 60 nV/rtHz | 43.8 | 53.7 | 37.3 | noise bench, a .noise estimate |
-| The same at VIN 0.5 V with VPUMP at 1.98 V | at most 60 nV/rtHz | 43.7 | 53.5 | 37.3 | noise bench |
-| Trim range | at least 8 mV | 9.95 | 8.93 | 12.46 | trim bench |
-| Main auxiliary pair's correction range | at least three trim steps (design review R4) | 1.35 mV | 1.53 mV | 1.20 mV | trim bench |
-| Bias and VPUMP start-up | under 50 us | 15.8 | 40.7 | 8.9 | startup bench |
-| Power-on reset: supply at which the enable rises on a 1 ms ramp | 0.75 to 1.05 V | 0.891 | 0.936 | 0.875 | por block bench |
-| Power-on reset: release after a 10 us ramp | under 50 us | 9.1 | 16.2 | 6.5 | por block bench |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Residual offset, five mismatch samples (uV) | within +/-50 | -2.6 to -14.0 | -5.3 to -13.5 (four samples) | -7.1 to -22.0 |
+| Residual offset without mismatch, VIN 0.35 V (uV) | within +/-50 | -10.2 | +1.6 | -17.9 |
+| Residual offset at VIN 0.2 and 0.5 V (uV) | within +/-50 | -2.6, -6.8 | +4.4, -4.7 | -25.3, -19.6 |
+| Offset after a wake-up with EN tied to the ramping supply (uV) | within +/-50 | -4.7 | tt only | tt only |
+| Wake-up to within 100 uV (us) | under 1000 | 713 | 780 | 713 |
+| VOUT minus the original reference, hold capacitor refreshed at READY (uV) | within +/-50 | 1.7 | 29.5 | -9.0 |
+| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.20 | 1.98 | 2.40 |
+| Input current at 70 C, VIN 0.2, 0.35 and 0.5 V (pA) | under 5 (stretch 1) | 0.072, 0.121, 0.187 | 0.149, 0.078, 0.064 | see below, 0.023 |
+| Tracking after a 0.2 V to 0.5 V step in phi1 (uV) | within +/-50 | -6.8 | tt only | tt only |
+| Supply current, active and powered down | under 20 uA and 100 nA | 10.30 uA, 38.4 nA | tt only | tt only |
+| Phase margin in phi1 and phi2 (deg) | at least 50 | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 |
+| The same at VIN 0.5 V with VPUMP at 1.98 V (deg) | at least 50 | 74.8, 75.2 | 79.8, 80.2 | 67.3, 67.7 |
+| Input noise at 50 kHz, a .noise estimate (nV/rtHz) | at most 60 | 43.8 | 53.7 | 37.3 |
+| The same at VIN 0.5 V with VPUMP at 1.98 V (nV/rtHz) | at most 60 | 43.7 | 53.5 | 37.3 |
+| Trim range (mV) | at least 8 | 9.95 | 8.93 | 12.46 |
+| Bias and VPUMP start-up (us) | under 50 | 15.8 | 40.7 | 8.9 |
+| Power-on reset, supply at which the enable rises on a 1 ms ramp (V) | 0.75 to 1.05 | 0.891 | 0.936 | 0.875 |
+| Power-on reset, release after a 10 us ramp (us) | under 50 | 9.1 | 16.2 | 6.4 |
 
-The mismatch samples of the offset row are not in the table: at ss_cold one of the two samples run
-most recently stopped with 'timestep too small' at 448 us, and a CI run has not yet finished them at
-all three corners. The ff_hot runs at 0.2 and 0.5 V take close to their time-out on a loaded
-machine. The input-current row is measured at tt at all three inputs; at the other corners only
-the inputs shown have been run. The known-answer test of the iin bench read -0.121 pA without the
-bench sink and 1.864 pA with 2 pA, a difference of 1.985 pA.
+The first ss_cold mismatch sample stopped with 'timestep too small' at 448 us, so it gives no
+offset. The input-current runs at ff_hot and 0.2 and 0.35 V did not finish within their 35-minute
+time-out. Both rows are on the pending list. In the same CI run, the known-answer test of the iin
+bench passed. The main auxiliary pair's correction range, which the trim bench prints in the same CI
+run, is 1.35 mV at tt, 1.53 mV at ss_cold and 1.20 mV at ff_hot, at least three trim steps as the
+design review asks.
 
 The wake-up at tt takes the six trials from 247 us to 680 us after EN, with SENSE low until the
 first trial and HOLD released at the start of a phi2. READY rises at 680 us. VOUT moves by about
@@ -106,9 +107,10 @@ over each clock period. The wake-up moves VIN itself by 16.3 mV at tt (vin_shift
 bench refreshes the hold capacitor; after the refresh, VOUT lies 1.7 uV from the original reference.
 
 A 2.1 ms whole-circuit run takes about 13 CPU minutes at tt and 21 at ff_hot on this machine,
-against a budget of 6. The pump's 98 kHz oscillator costs 80% of the time points; the attempts to
-cut the time are in the design failures, under Benches, and the row is on the pending list. The
-input-current runs, with their tight tolerances, take 23 to 40 minutes each on a loaded machine.
+against a budget of 6. The CI run used 718 CPU minutes in all. The pump's 98 kHz oscillator
+costs 80% of the run time. The attempts to cut it are in the design failures, under Benches, and
+the row is on the pending list. The input-current runs, with their tight tolerances, take 23 to
+over 35 minutes each on a loaded machine.
 
 The plot below is the nominal wake-up at tt from `make wakeup-plot` (offset -10.2 uV, settled
 713 us after EN). The spikes are the phase edges, and the steps between 0.33 and 0.68 ms are the
@@ -142,9 +144,9 @@ Run the tests, which end with the whole sign-off:
 python3 -m pip install numpy pytest && make test
 ```
 
-`make test` builds the gm/ID tables and the sequencer from source, runs the project's own tests in
-tests/ (the measurement scripts, and the known-answer check of the input-current bench), and then
-runs `signoff run signoff/azbuf.toml`.
+`make test` builds the gm/ID tables and the sequencer from source, and runs the project's own tests
+in tests/ (the measurement scripts, and the known-answer check of the input-current bench) at the
+same time as `signoff run signoff/azbuf.toml`. It fails if either fails.
 
 ## Layout of the project
 
