@@ -145,7 +145,8 @@ python3 -m pip install numpy pytest && make test
 ```
 
 `make test` builds the gm/ID tables and the sequencer from source, and runs the project's own tests
-in tests/ (the measurement scripts, and the known-answer check of the input-current bench) at the
+in tests/ (the measurement scripts, the measurements inside the startup and noise decks, and the
+known-answer check of the input-current bench) at the
 same time as `signoff run signoff/azbuf.toml`. It fails if either fails.
 
 ## Layout of the project
@@ -159,4 +160,4 @@ same time as `signoff run signoff/azbuf.toml`. It fails if either fails.
 | gmid/ | gmid.py, which generates the gm/ID tables into build/gmid/ from the kit |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table, the design failures, and the wake-up plot |
-| tests/ | tests of the measurement code and of the input-current bench |
+| tests/ | known-answer tests of the measurement code, of the in-deck measurements and of the input-current bench |
