@@ -263,3 +263,9 @@ Whole-circuit runs that stop with trtol of 7
    inverter after it. Both are slow ramps into a fast kit gate inside a
    loop. None of the changes is adopted, and the whole-circuit benches
    keep ngspice's lowered trtol.
+
+Wake-up plot of the wrong run
+   Once the power-on wake-up row added a second tt run of the wakeup bench,
+   the plot script read the first wakeup.txt that it found, which was the
+   run with EN tied to the supply. The Makefile now hands it the nominal
+   run's folder.

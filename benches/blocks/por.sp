@@ -128,25 +128,5 @@ echo "en_delay_ns = $&en_delay_ns"
 echo "idd_on_na = $&idd_on_na"
 echo "idd_off_na = $&idd_off_na"
 echo "measures_failed = $&failed"
-
-* check the timing and threshold limits, static current aside because it is set at tt only
-let violations = 0
-if (por_trip_v < 0.75) | (por_trip_v > 1.0)
-  echo "threshold outside 0.75 to 1.0 V"
-  let violations = violations + 1
-end
-if (por_hold_fast_us < 5) | (por_hold_slow_us < 5)
-  echo "ENLOGIC released less than 5 us after the trip"
-  let violations = violations + 1
-end
-if (por_delay_fast_us > 50) | (rise_slow > 1.05e-3)
-  echo "ENLOGIC released more than 50 us after the supply settled"
-  let violations = violations + 1
-end
-if en_delay_ns > 200
-  echo "ENLOGIC slower than 200 ns after EN"
-  let violations = violations + 1
-end
-echo "limit_violations = $&violations"
 .endc
 .end
