@@ -129,6 +129,7 @@ def wakeup_figures(wave):
     shift = value_at(time, wave["vin"], t_ready) - value_at(time, wave["vin"], t_en)
     vin_error = window_mean(time, wave["vin"] - wave["ref"], start, stop)
     ref_error = window_mean(time, wave["vout"] - wave["ref"], start, stop)
+    settled_error = window_mean(time, wave["vout"] - wave["vin"], t_ready - PERIOD, t_ready)
     window = time >= start
     ripple = np.max(np.abs(wave["vout"][window] - final))
     vpump_min = np.min(wave["vpump"][window])
@@ -138,6 +139,7 @@ def wakeup_figures(wave):
         "sense_us": (t_sense - t_en) * 1e6,
         "release_us": (t_release - t_en) * 1e6,
         "ready_us": (t_ready - t_en) * 1e6,
+        "ready_error_uv": (settled_error - offset) * 1e6,
         "vin_shift_uv": shift * 1e6,
         "vin_error_uv": vin_error * 1e6,
         "ref_error_uv": ref_error * 1e6,
@@ -167,7 +169,7 @@ def iin_figures(wave):
     return {"iin_signed_pa": current * 1e12, "iin_pa": abs(current) * 1e12}
 
 
-def track_figures(wave, step_at=17.25 * PERIOD):
+def track_figures(wave, step_at=13.25 * PERIOD):
     """Mean error over ten periods from 0.5 ms after the input step."""
     time = wave["time"]
     vdd = wave["vdd"][-1]
@@ -269,12 +271,24 @@ def smaller_magnitude(first, second):
     return min(abs(first), abs(second))
 
 
+def drift_margin_steps(printed):
+    """Auxiliary range at 70 C left over by the drift of a full-scale trim made at 0 C, in trim steps."""
+    if printed["hot_step_mv"] <= 0:
+        raise MeasureError(f"trim step of {printed['hot_step_mv']:.6g} mV at 70 C is not positive")
+    hot_range = smaller_magnitude(printed["hot_aux_low_mv"], printed["hot_aux_high_mv"])
+    drift = max(abs(printed["drift_low_mv"]), abs(printed["drift_high_mv"]))
+    return (hot_range - drift) / printed["hot_step_mv"]
+
+
 def trim_figures(folder):
-    """Trim range and auxiliary correction range, each the worse side."""
-    printed = read_figures(Path(folder) / "run.log", ["trim_low_mv", "trim_high_mv", "aux_low_mv", "aux_high_mv"])
+    """Trim range, auxiliary correction range and the trim's drift, each the worse side."""
+    names = ["trim_low_mv", "trim_high_mv", "aux_low_mv", "aux_high_mv", "drift_low_mv", "drift_high_mv",
+             "hot_step_mv", "hot_aux_low_mv", "hot_aux_high_mv"]
+    printed = read_figures(Path(folder) / "run.log", names)
     return {
         "range_mv": smaller_magnitude(printed["trim_low_mv"], printed["trim_high_mv"]),
         "aux_range_mv": smaller_magnitude(printed["aux_low_mv"], printed["aux_high_mv"]),
+        "drift_margin_steps": drift_margin_steps(printed),
     }
 
 

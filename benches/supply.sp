@@ -1,5 +1,5 @@
 azbuf supply current, powered down and active
-.param en_at=200u period={1/15k}
+.param en_at=100u period={1/15k}
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -29,10 +29,12 @@ XDUT vdd 0 en clk vin vout ready azbuf
 
 .control
 set num_threads=1
+* Restore the analog truncation tolerance, which ngspice lowers to 1 for code models
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) i(VDD) v(xdut.hold)
-tran 1u 1.9m
+tran 1u 1.5m
 
 * Hand the waveforms to the measurement script
 let idd = -i(VDD)

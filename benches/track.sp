@@ -11,8 +11,8 @@ RCLK clk_src clk 1k
 VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})
 REN en_src en 1k
 
-* Reference stepping from 0.2 V to 0.5 V in mid phi1 of the eighteenth period
-VREF ref 0 pwl(0 0.2 {17.25*period} 0.2 {17.25*period+1u} 0.5)
+* Reference stepping from 0.2 V to 0.5 V in mid phi1 of the fourteenth period
+VREF ref 0 pwl(0 0.2 {13.25*period} 0.2 {13.25*period+1u} 0.5)
 RREF ref vin 10k
 CHOLD vin 0 10p
 
@@ -32,10 +32,12 @@ XDUT vdd 0 en clk vin vout ready azbuf
 
 .control
 set num_threads=1
+* Restore the analog truncation tolerance, which ngspice lowers to 1 for code models
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vin) v(vout) v(xdut.hold)
-tran 1u 2.34m
+tran 1u 2.06m
 
 * Hand the waveforms to the measurement script
 let hold = v(xdut.hold)

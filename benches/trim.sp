@@ -53,5 +53,26 @@ echo "trim_high_mv = $&trim_high_mv"
 echo "aux_low_mv = $&aux_low_mv"
 echo "aux_high_mv = $&aux_high_mv"
 echo "vref_aux_v = $&vref_aux_v"
+
+* Drift of the trim from 0 C to 70 C against the auxiliary range at 70 C
+option temp=0
+op
+let cold_low = v(out0)-v(out32)
+let cold_high = v(out63)-v(out32)
+* Carry the cold shifts as variables, because vectors stay behind in the old plot
+set cold_low = "$&cold_low"
+set cold_high = "$&cold_high"
+option temp=70
+op
+let drift_low_mv = 1e3*(v(out0)-v(out32)-($cold_low))
+let drift_high_mv = 1e3*(v(out63)-v(out32)-($cold_high))
+let hot_step_mv = 1e3*(v(out63)-v(out0))/63
+let hot_aux_low_mv = 1e3*(v(outl)-v(out32))
+let hot_aux_high_mv = 1e3*(v(outh)-v(out32))
+echo "drift_low_mv = $&drift_low_mv"
+echo "drift_high_mv = $&drift_high_mv"
+echo "hot_step_mv = $&hot_step_mv"
+echo "hot_aux_low_mv = $&hot_aux_low_mv"
+echo "hot_aux_high_mv = $&hot_aux_high_mv"
 .endc
 .end

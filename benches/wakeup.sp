@@ -1,6 +1,6 @@
 azbuf wake-up and residual offset
 .param vin=0.35 en_at=20u en_rise=5n period={1/15k}
-.param tstop=2.1m
+
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -42,10 +42,12 @@ XDUT vdd 0 en clk vin vout ready azbuf
 
 .control
 set num_threads=1
+* Restore the analog truncation tolerance, which ngspice lowers to 1 for code models
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(vin) v(vout) v(xdut.sense) v(xdut.hold) v(ready) v(ref) v(xdut.vpump)
-tran 1u 2.1m
+tran 1u 1.7m
 
 * Hand the waveforms to the measurement script
 let sense = v(xdut.sense)

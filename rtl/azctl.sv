@@ -12,6 +12,7 @@ module azctl (
 );
 
     localparam int SELF_NULL_PERIODS = 2;
+    localparam int LOOP_SETTLE_PERIODS = 3;
 
     typedef enum logic [1:0] {
         SETTLE,
@@ -25,6 +26,7 @@ module azctl (
     logic [2:0] count;
     logic [5:0] bit_mask;
     logic       release_hold;
+    logic [1:0] settle_count;
 
     // Synchronise the release of EN
     always_ff @(posedge clk or negedge en) begin
@@ -69,8 +71,17 @@ module azctl (
         else     release_hold <= (state == DONE);
     end
 
+    // Raise READY once the loop has settled after the release
+    // Three rising edges, two and a half periods, cover the loop settling at ss_cold. READY must not
+    // come later, because the refresh that it asks for moves VIN back by the wake-up kick and the
+    // output has to settle again within the wake-up time.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) settle_count <= '0;
+        else if (release_hold && settle_count != 2'(LOOP_SETTLE_PERIODS)) settle_count <= settle_count + 2'd1;
+    end
+
     assign hold   = !release_hold;
-    assign ready  = release_hold;
+    assign ready  = settle_count == 2'(LOOP_SETTLE_PERIODS);
 
     // Strobe the comparator in the second half of each trial
     assign strobe = (state == TRIAL) && !clk;

@@ -66,6 +66,18 @@ def test_wakeup_without_refresh_shows_the_kick():
     assert figures["ref_error_uv"] == pytest.approx(-5030, abs=1)
 
 
+def test_ready_error_after_and_before_settling():
+    # Settled 100 us before READY: the period before READY holds the final offset
+    settled = measure.wakeup_figures(wake_waveforms(offset=30e-6, settle_at=600e-6, ready_at=680e-6))
+    assert settled["ready_error_uv"] == pytest.approx(0, abs=0.5)
+    # Still 1 mV off until after READY: the whole error shows, with its sign
+    early = measure.wakeup_figures(wake_waveforms(offset=30e-6, settle_at=800e-6, ready_at=680e-6))
+    assert early["ready_error_uv"] == pytest.approx(1000, abs=1)
+    wave = wake_waveforms(offset=30e-6, settle_at=800e-6, ready_at=680e-6)
+    wave["vout"] = wave["vout"] - 2e-3 * (wave["time"] < 800e-6)
+    assert measure.wakeup_figures(wave)["ready_error_uv"] == pytest.approx(-1000, abs=1)
+
+
 def test_wakeup_late_ready_fails():
     wave = wake_waveforms(offset=0, settle_at=800e-6, ready_at=1.5e-3)
     with pytest.raises(measure.MeasureError):
@@ -246,11 +258,34 @@ def test_trim_range_one_sided_fails():
         measure.smaller_magnitude(4.0, 9.0)
 
 
+DRIFT_LINES = "drift_low_mv = -0.9\ndrift_high_mv = 0.6\nhot_step_mv = 0.35\nhot_aux_low_mv = -1.3\nhot_aux_high_mv = 1.6\n"
+
+
 def test_trim_figures_from_log(tmp_path):
-    (tmp_path / "run.log").write_text("trim_low_mv = -10.36\ntrim_high_mv = 10.03\naux_low_mv = -1.3\naux_high_mv = 1.5\n")
+    (tmp_path / "run.log").write_text("trim_low_mv = -10.36\ntrim_high_mv = 10.03\naux_low_mv = -1.3\naux_high_mv = 1.5\n"
+                                      + DRIFT_LINES)
     figures = measure.trim_figures(tmp_path)
     assert figures["range_mv"] == pytest.approx(10.03)
     assert figures["aux_range_mv"] == pytest.approx(1.3)
+    # 1.3 mV of range less 0.9 mV of drift leaves 0.4 mV, a little over one 0.35 mV step
+    assert figures["drift_margin_steps"] == pytest.approx(0.4 / 0.35)
+
+
+def test_drift_margin_takes_the_worse_sides_in_both_orders():
+    printed = {"drift_low_mv": -0.9, "drift_high_mv": 0.6, "hot_step_mv": 0.35, "hot_aux_low_mv": -1.3,
+               "hot_aux_high_mv": 1.6}
+    swapped = dict(printed, drift_low_mv=-0.6, drift_high_mv=0.9, hot_aux_low_mv=-1.6, hot_aux_high_mv=1.3)
+    assert measure.drift_margin_steps(printed) == pytest.approx(0.4 / 0.35)
+    assert measure.drift_margin_steps(swapped) == pytest.approx(0.4 / 0.35)
+    # A drift larger than the range leaves a negative margin
+    assert measure.drift_margin_steps(dict(printed, drift_low_mv=-2.0)) == pytest.approx(-0.7 / 0.35)
+
+
+def test_drift_margin_bad_step_fails():
+    printed = {"drift_low_mv": -0.9, "drift_high_mv": 0.6, "hot_step_mv": -0.35, "hot_aux_low_mv": -1.3,
+               "hot_aux_high_mv": 1.6}
+    with pytest.raises(measure.MeasureError):
+        measure.drift_margin_steps(printed)
 
 
 def test_trim_figures_missing_line_fails(tmp_path):
@@ -260,7 +295,8 @@ def test_trim_figures_missing_line_fails(tmp_path):
 
 
 def test_trim_figures_garbled_line_fails(tmp_path):
-    (tmp_path / "run.log").write_text("trim_low_mv = -10.36\ntrim_high_mv = lots\naux_low_mv = -1.3\naux_high_mv = 1.5\n")
+    (tmp_path / "run.log").write_text("trim_low_mv = -10.36\ntrim_high_mv = lots\naux_low_mv = -1.3\naux_high_mv = 1.5\n"
+                                      + DRIFT_LINES)
     with pytest.raises(measure.MeasureError):
         measure.trim_figures(tmp_path)
 
