@@ -182,19 +182,33 @@ def track_figures(wave, step_at=13.25 * PERIOD):
 
 
 def supply_figures(wave):
-    """Mean supply current with EN low and over whole periods after the trim."""
+    """Mean supply current with EN low and over whole periods after the trim, and VIN's move at a supply step.
+
+    The supply steps once, after the active window. VIN is averaged over the period before the step
+    and over the last period of the run, and its move is scaled to a step of 120 mV."""
     time = wave["time"]
-    vdd = wave["vdd"][-1]
+    vdd = wave["vdd"]
     current = wave["idd"]
-    t_en = crossing(time, wave["en"], vdd / 2, rising=True)
-    t_release = crossing(time, wave["hold"], vdd / 2, rising=False, after=t_en)
-    stop = time[-1]
+    t_en = crossing(time, wave["en"], vdd[-1] / 2, rising=True)
+    nominal = value_at(time, vdd, t_en)
+    t_release = crossing(time, wave["hold"], nominal / 2, rising=False, after=t_en)
+    final = vdd[-1]
+    if abs(final - nominal) < 0.05:
+        raise MeasureError(f"the supply did not step after the trim ({nominal:.4g} V to {final:.4g} V)")
+    t_step = crossing(time, vdd, (nominal + final) / 2, rising=final > nominal, after=t_release)
+    stop = t_step - 5e-6
     start = stop - 9 * PERIOD
     if t_release >= start:
         raise MeasureError("the trim had not finished before the averaging window")
+    if time[-1] - t_step < PERIOD + 5e-6:
+        raise MeasureError("the run ends less than a period after the supply step")
     powered_down = window_mean(time, current, 0.3 * t_en, 0.9 * t_en)
     active = window_mean(time, current, start, stop)
-    return {"idd_pd_na": abs(powered_down) * 1e9, "idd_active_ua": abs(active) * 1e6}
+    before = window_mean(time, wave["vin"], stop - PERIOD, stop)
+    after = window_mean(time, wave["vin"], time[-1] - PERIOD, time[-1])
+    move = (after - before) * 0.12 / abs(final - nominal)
+    return {"idd_pd_na": abs(powered_down) * 1e9, "idd_active_ua": abs(active) * 1e6,
+            "vin_step_signed_uv": move * 1e6, "vin_step_uv": abs(move) * 1e6}
 
 
 def phase_margin(frequency, loop):
@@ -296,7 +310,7 @@ BENCHES = {
     "wakeup": (["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump"], wakeup_figures),
     "iin": (["vdd", "vin", "hold", "ready"], iin_figures),
     "track": (["vdd", "vin", "vout", "hold"], track_figures),
-    "supply": (["vdd", "en", "idd", "hold"], supply_figures),
+    "supply": (["vdd", "en", "idd", "hold", "vin"], supply_figures),
 }
 
 

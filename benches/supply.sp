@@ -1,8 +1,8 @@
 azbuf supply current, powered down and active
-.param en_at=100u period={1/15k}
+.param en_at=100u period={1/15k} step_at=1.5m step=-0.12
 
-* Ramp the supply from zero, so the operating point is the unpowered circuit
-VDD vdd 0 pwl(0 0 10u {vdd})
+* Ramp the supply from zero, so the operating point is the unpowered circuit, and step it once awake
+VDD vdd 0 pwl(0 0 10u {vdd} {step_at} {vdd} {step_at+5u} {vdd+step})
 
 * Clock and enable through a source resistance
 * A static kit buffer on EN stopped the simulator with a too-small time step at its inner node.
@@ -33,12 +33,12 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) i(VDD) v(xdut.hold)
-tran 1u 1.5m
+save v(vdd) v(en) i(VDD) v(xdut.hold) v(vin)
+tran 1u 1.6m
 
 * Hand the waveforms to the measurement script
 let idd = -i(VDD)
 let hold = v(xdut.hold)
-wrdata supply.txt vdd en idd hold
+wrdata supply.txt vdd en idd hold vin
 .endc
 .end

@@ -183,15 +183,40 @@ def test_iin_late_ready_fails():
         measure.iin_figures(iin_waveforms(1e-12, ready_at=0.978e-3))
 
 
-def test_supply_figures():
-    time = np.linspace(0, 1.9e-3, 19001)
-    en_at = 200e-6
+def supply_wave(step=-0.12, vin_move=-600e-6, step_at=1.5e-3, stop=1.6e-3):
+    """A supply run: EN at 100 us, trim done at 850 us, a supply step that moves VIN by a known amount."""
+    time = np.linspace(0, stop, 16001)
+    en_at = 100e-6
     current = np.where(time < en_at, 20e-9, 15e-6)
-    wave = {"time": time, "vdd": np.full_like(time, 1.2), "en": np.where(time > en_at, 1.2, 0.0),
-            "idd": current, "hold": np.where(time > 900e-6, 0.0, 1.2)}
-    figures = measure.supply_figures(wave)
+    vdd = 1.2 + step * np.clip((time - step_at) / 5e-6, 0, 1)
+    vin = 0.35 + vin_move * (time > step_at + 2e-6)
+    return {"time": time, "vdd": vdd, "en": np.where(time > en_at, 1.2, 0.0), "idd": current,
+            "hold": np.where(time > 850e-6, 0.0, 1.2), "vin": vin}
+
+
+def test_supply_figures():
+    figures = measure.supply_figures(supply_wave())
     assert figures["idd_pd_na"] == pytest.approx(20, rel=1e-3)
     assert figures["idd_active_ua"] == pytest.approx(15, rel=1e-3)
+    assert figures["vin_step_signed_uv"] == pytest.approx(-600, rel=1e-3)
+    assert figures["vin_step_uv"] == pytest.approx(600, rel=1e-3)
+
+
+def test_supply_step_is_scaled_to_120_mv_in_both_directions():
+    down = measure.supply_figures(supply_wave(step=-0.24, vin_move=-400e-6))
+    up = measure.supply_figures(supply_wave(step=0.06, vin_move=100e-6))
+    assert down["vin_step_signed_uv"] == pytest.approx(-200, rel=1e-3)
+    assert up["vin_step_signed_uv"] == pytest.approx(200, rel=1e-3)
+
+
+def test_supply_without_step_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_figures(supply_wave(step=0.0))
+
+
+def test_supply_step_too_close_to_the_end_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_figures(supply_wave(step_at=1.55e-3))
 
 
 def two_pole_loop(gain, first, second, frequency):
