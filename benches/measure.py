@@ -86,20 +86,26 @@ def settling_time(time, value, final, band):
     return float(t0 + (e0 - band) * (t1 - t0) / (e0 - e1))
 
 
-def period_means(time, value, period=PERIOD):
-    """Mean of a waveform over each whole clock period of the run, with the period ends."""
-    count = int(round((time[-1] - time[0]) / period, 6))
-    ends = time[0] + period * np.arange(1, count + 1)
+def period_means(time, value, period=PERIOD, anchor=None):
+    """Mean of a waveform over each whole clock period of the run, with the period ends.
+
+    The periods start at the beginning of the run, or are placed so that one of them ends at
+    the anchor instant."""
+    first = time[0] + period
+    if anchor is not None:
+        first = anchor - period * math.floor((anchor - time[0]) / period - 1 + 1e-9)
+    count = int(math.floor((time[-1] - first) / period + 1e-6)) + 1
+    ends = first + period * np.arange(count)
     means = np.array([window_mean(time, value, end - period, end) for end in ends])
     return ends, means
 
 
-def settled_period_end(time, value, final, band, period=PERIOD):
+def settled_period_end(time, value, final, band, period=PERIOD, anchor=None):
     """End of the last clock period whose mean lies outside a band around the final value.
 
     The output is averaged over each period, because the switching steps at the phase edges
     are ripple of the settled output, not settling."""
-    ends, means = period_means(time, value, period)
+    ends, means = period_means(time, value, period, anchor)
     outside = np.abs(means - final) > band
     if not outside.any():
         raise MeasureError("no period mean leaves the band, so there is no settling to measure")
@@ -123,7 +129,8 @@ def wakeup_figures(wave):
         raise MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, too late for a refresh before the offset window")
     offset = window_mean(time, wave["vout"] - wave["vin"], start, stop)
     final = window_mean(time, wave["vout"], start, stop)
-    t_settled = settled_period_end(time, wave["vout"], final, SETTLE_BAND)
+    # Place a period end at the end of the refresh, because the refresh itself moves VOUT by the kick
+    t_settled = settled_period_end(time, wave["vout"], final, SETTLE_BAND, anchor=t_ready + REFRESH_TIME)
     t_sense = crossing(time, wave["sense"], vdd / 2, rising=True, after=t_en)
     t_release = crossing(time, wave["hold"], vdd / 2, rising=False, after=t_en)
     shift = value_at(time, wave["vin"], t_ready) - value_at(time, wave["vin"], t_en)

@@ -46,8 +46,9 @@ def test_wakeup_known_answer(tmp_path):
     table = measure.read_table(tmp_path / "wakeup.txt", names)
     figures = measure.wakeup_figures(table)
     assert figures["offset_uv"] == pytest.approx(30, abs=0.5)
-    # The 1 mV error ends at 800 us, inside the period that ends at 800.0 us
-    assert figures["wakeup_us"] == pytest.approx(12 * PERIOD * 1e6 - 20, abs=1)
+    # Periods end at the refresh's end, 710 us, and every period after it; the 1 mV error ends at
+    # 800 us, inside the second period after the refresh
+    assert figures["wakeup_us"] == pytest.approx(690 + 2 * PERIOD * 1e6, abs=1)
     assert figures["sense_us"] == pytest.approx(200, abs=1)
     assert figures["release_us"] == pytest.approx(640, abs=1)
     assert figures["ready_us"] == pytest.approx(680, abs=1)
@@ -64,6 +65,23 @@ def test_wakeup_without_refresh_shows_the_kick():
     assert figures["vin_shift_uv"] == pytest.approx(-5000, abs=1)
     assert figures["vin_error_uv"] == pytest.approx(-5000, abs=1)
     assert figures["ref_error_uv"] == pytest.approx(-5030, abs=1)
+
+
+def test_wakeup_ends_with_the_refresh_when_settled_before_ready():
+    figures = measure.wakeup_figures(wake_waveforms(offset=30e-6, settle_at=600e-6, ready_at=680e-6))
+    # EN at 20 us, READY at 700 us and a 10 us refresh
+    assert figures["wakeup_us"] == pytest.approx(690, abs=1)
+
+
+def test_period_means_place_a_period_end_at_the_anchor():
+    time = np.linspace(0, 10 * PERIOD, 10001)
+    value = np.where(time < 3.3 * PERIOD, 1.0, 0.0)
+    ends, means = measure.period_means(time, value, anchor=3.3 * PERIOD)
+    assert np.any(np.isclose(ends, 3.3 * PERIOD))
+    assert ends[0] == pytest.approx(1.3 * PERIOD)
+    assert ends[-1] <= time[-1]
+    assert means[np.isclose(ends, 3.3 * PERIOD)][0] == pytest.approx(1.0, abs=1e-3)
+    assert means[np.isclose(ends, 4.3 * PERIOD)][0] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_ready_error_after_and_before_settling():
