@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/azbuf.toml
 GMID_TABLES := build/gmid/lv_nmos.csv build/gmid/lv_pmos.csv build/gmid/hv_nmos.csv build/gmid/hv_pmos.csv
 
-.PHONY: all gmid rtl test unit signoff wakeup-plot clean
+.PHONY: all gmid rtl test unit signoff wakeup-plot crossings clean
 
 all: gmid rtl
 
@@ -40,6 +40,19 @@ signoff: all
 wakeup-plot: all
 	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --at vin=0.35 --out build/wakeup-plot
 	$(PYTHON) doc/plot_wakeup.py build/wakeup-plot/spec/wakeup/tt_vin_0.35 doc/wakeup_tt.png
+
+# Run the block benches and the wake-up at the crossings of the ranges, outside CI
+CROSSINGS := tests/cases/crossings.toml
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSING_BLOCKS := blk_bias blk_por blk_pump blk_clkgen blk_main_amp blk_trim_dac blk_null_stage blk_comparator
+
+crossings: all
+	mkdir -p build
+	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings/blocks \
+		2>&1 | tee build/crossings.log
+	signoff sim $(CROSSINGS) wakeup --corner $(CROSSING_CORNERS) --samples 0 --at vin=0.2,0.5 -j 4 \
+		--out build/crossings/wakeup 2>&1 | tee -a build/crossings.log
+	$(PYTHON) doc/record_runs.py build/crossings.log doc/crossings.txt "make crossings"
 
 clean:
 	rm -rf build

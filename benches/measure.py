@@ -14,6 +14,10 @@ HOLD_CAPACITANCE = 10e-12
 REFRESH_TIME = 10e-6
 
 
+WAKEUP_NAMES = ["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump",
+                "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
+
+
 class MeasureError(Exception):
     """A waveform is missing, garbled or does not contain the event sought."""
 
@@ -114,6 +118,17 @@ def settled_period_end(time, value, final, band, period=PERIOD, anchor=None):
     return float(ends[np.nonzero(outside)[0][-1]])
 
 
+def final_code(wave, vdd):
+    """Trim code that the sequencer holds at the end of the run, from its six bit lines."""
+    code = 0
+    for bit in range(6):
+        level = wave[f"trim{bit}"][-1]
+        if abs(level - vdd / 2) < 0.3 * vdd:
+            raise MeasureError(f"trim bit {bit} ends at {level:.3g} V, neither low nor high")
+        code += (level > vdd / 2) << bit
+    return code
+
+
 def wakeup_figures(wave):
     """Offset over the last ten periods, wake-up time and the wake-up events.
 
@@ -152,6 +167,7 @@ def wakeup_figures(wave):
         "ref_error_uv": ref_error * 1e6,
         "vout_ripple_uv": ripple * 1e6,
         "vpump_min_v": float(vpump_min),
+        "trim_code": final_code(wave, vdd),
     }
 
 
@@ -314,7 +330,7 @@ def trim_figures(folder):
 
 
 BENCHES = {
-    "wakeup": (["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump"], wakeup_figures),
+    "wakeup": (WAKEUP_NAMES, wakeup_figures),
     "iin": (["vdd", "vin", "hold", "ready"], iin_figures),
     "track": (["vdd", "vin", "vout", "hold"], track_figures),
     "supply": (["vdd", "en", "idd", "hold", "vin"], supply_figures),

@@ -48,11 +48,13 @@ let trim_high_mv = 1e3*(v(out63)-v(out32))
 let aux_low_mv = 1e3*(v(outl)-v(out32))
 let aux_high_mv = 1e3*(v(outh)-v(out32))
 let vref_aux_v = v(vref_aux)
+let offset_mv = 1e3*(v(out32)-v(inp))
 echo "trim_low_mv = $&trim_low_mv"
 echo "trim_high_mv = $&trim_high_mv"
 echo "aux_low_mv = $&aux_low_mv"
 echo "aux_high_mv = $&aux_high_mv"
 echo "vref_aux_v = $&vref_aux_v"
+echo "offset_mv = $&offset_mv"
 
 * Drift of the trim from 0 C to 70 C against the auxiliary range at 70 C
 option temp=0

@@ -47,12 +47,19 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(vin) v(vout) v(xdut.sense) v(xdut.hold) v(ready) v(ref) v(xdut.vpump)
+save v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 tran 1u 1.7m
 
 * Hand the waveforms to the measurement script
 let sense = v(xdut.sense)
 let hold = v(xdut.hold)
 let vpump = v(xdut.vpump)
-wrdata wakeup.txt vdd en vin vout sense hold ready ref vpump
+let trim0 = v(xdut.trim0)
+let trim1 = v(xdut.trim1)
+let trim2 = v(xdut.trim2)
+let trim3 = v(xdut.trim3)
+let trim4 = v(xdut.trim4)
+let trim5 = v(xdut.trim5)
+wrdata wakeup.txt vdd en vin vout sense hold ready ref vpump trim0 trim1 trim2 trim3 trim4 trim5
 .endc
 .end

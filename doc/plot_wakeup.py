@@ -24,7 +24,7 @@ def main(argv):
 
     # Read the first run found
     print(f"plot_wakeup: reading {runs[0]}")
-    wave = measure.read_table(runs[0], ["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump"])
+    wave = measure.read_table(runs[0], measure.WAKEUP_NAMES)
     figures = measure.wakeup_figures(wave)
     time_ms = wave["time"] * 1e3
     error_uv = (wave["vout"] - wave["vin"]) * 1e6

@@ -22,7 +22,7 @@ def write_table(path, columns):
 
 
 def wake_waveforms(offset, settle_at, en_at=20e-6, stop=2.1e-3, vin=0.35, kick=16e-3, ready_at=680e-6,
-                   refreshed=True):
+                   refreshed=True, code=37):
     """A wake-up run: VIN is kicked at EN and refreshed at READY, and VOUT settles at a known time."""
     time = np.linspace(0, stop, 42001)
     vdd = np.full_like(time, 1.2)
@@ -36,14 +36,19 @@ def wake_waveforms(offset, settle_at, en_at=20e-6, stop=2.1e-3, vin=0.35, kick=1
     hold = np.where(time > en_at + 640e-6, 0.0, 1.2)
     return {"time": time, "vdd": vdd, "en": en, "vin": vin_wave, "vout": vout, "sense": sense, "hold": hold,
             "ready": ready, "ref": np.full_like(time, vin),
-            "vpump": 2.2 - 0.1 * (np.sin(2 * np.pi * 98e3 * time) > 0.9)}
+            "vpump": 2.2 - 0.1 * (np.sin(2 * np.pi * 98e3 * time) > 0.9),
+            **code_lines(code, time, en_at + ready_at)}
+
+
+def code_lines(code, time, settled_at):
+    """Six trim bit lines that hold a given code from a given instant, and code 32 before."""
+    return {f"trim{bit}": np.where(time < settled_at, 1.2 * (bit == 5), 1.2 * ((code >> bit) & 1)) for bit in range(6)}
 
 
 def test_wakeup_known_answer(tmp_path):
     wave = wake_waveforms(offset=30e-6, settle_at=800e-6)
     write_table(tmp_path / "wakeup.txt", wave)
-    names = ["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump"]
-    table = measure.read_table(tmp_path / "wakeup.txt", names)
+    table = measure.read_table(tmp_path / "wakeup.txt", measure.WAKEUP_NAMES)
     figures = measure.wakeup_figures(table)
     assert figures["offset_uv"] == pytest.approx(30, abs=0.5)
     # Periods end at the refresh's end, 710 us, and every period after it; the 1 mV error ends at
@@ -56,6 +61,7 @@ def test_wakeup_known_answer(tmp_path):
     assert figures["vin_error_uv"] == pytest.approx(0, abs=0.5)
     assert figures["ref_error_uv"] == pytest.approx(30, abs=0.5)
     assert figures["vpump_min_v"] == pytest.approx(2.1, abs=1e-9)
+    assert figures["trim_code"] == 37
 
 
 def test_wakeup_without_refresh_shows_the_kick():
@@ -94,6 +100,19 @@ def test_ready_error_after_and_before_settling():
     wave = wake_waveforms(offset=30e-6, settle_at=800e-6, ready_at=680e-6)
     wave["vout"] = wave["vout"] - 2e-3 * (wave["time"] < 800e-6)
     assert measure.wakeup_figures(wave)["ready_error_uv"] == pytest.approx(-1000, abs=1)
+
+
+def test_trim_code_reads_each_bit_in_its_place():
+    assert measure.wakeup_figures(wake_waveforms(0, 700e-6, code=1))["trim_code"] == 1
+    assert measure.wakeup_figures(wake_waveforms(0, 700e-6, code=32))["trim_code"] == 32
+    assert measure.wakeup_figures(wake_waveforms(0, 700e-6, code=62))["trim_code"] == 62
+
+
+def test_trim_code_between_levels_fails():
+    wave = wake_waveforms(0, 700e-6)
+    wave["trim3"] = np.full_like(wave["time"], 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup_figures(wave)
 
 
 def test_wakeup_late_ready_fails():
