@@ -1,15 +1,15 @@
 azbuf wake-up and residual offset
-.param vin=0.35 en_at=20u en_rise=5n period={1/15k}
+.param vin=0.35 en_at=20u en_rise=5n vdd_rise=10u tstop=1.7m period={1/15k}
 
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
-VDD vdd 0 pwl(0 0 10u {vdd})
+VDD vdd 0 pwl(0 0 {vdd_rise} {vdd})
 
 * Clock and enable through a source resistance
 * A static kit buffer on EN stopped the simulator with a too-small time step at its inner node.
 VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 RCLK clk_src clk 1k
-* en_at=1n with en_rise=10u ties EN to the ramping supply
+* en_at=1n with en_rise equal to vdd_rise ties EN to the ramping supply
 VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+en_rise} {vdd})
 REN en_src en 1k
 
@@ -40,6 +40,8 @@ XDUT vdd 0 en clk vin vout ready azbuf
 * standard cells, driven through a source resistance, stopped ngspice with a too-small time step.
 .option cshunt=1e-15
 
+.tran 1u {tstop}
+
 .control
 set num_threads=1
 * Restore the analog truncation tolerance, which ngspice lowers to 1 for code models
@@ -48,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(vin) v(vout) v(xdut.sense) v(xdut.hold) v(ready) v(ref) v(xdut.vpump)
 save v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
-tran 1u 1.7m
+run
 
 * Hand the waveforms to the measurement script
 let sense = v(xdut.sense)
