@@ -1,5 +1,5 @@
 azbuf supply current, powered down and active
-.param en_at=100u period={1/15k} step_at=1.5m step=-0.12
+.param en_at=200u period={1/15k} step_at=1.6m step=-0.12
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit, and step it once awake
 VDD vdd 0 pwl(0 0 10u {vdd} {step_at} {vdd} {step_at+5u} {vdd+step})
@@ -34,7 +34,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) i(VDD) v(xdut.hold) v(vin)
-tran 1u 1.6m
+tran 1u 1.7m
 
 * Hand the waveforms to the measurement script
 let idd = -i(VDD)
