@@ -37,7 +37,7 @@ XDUT vdd 0 en clk vin vout ready azbuf
 .model azctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/azctl"]
 
 * Tighten the tolerances, because the default abstol of 1 pA equals the stretch limit
-.option method=gear abstol=1e-15 reltol=1e-5 vntol=1e-8
+.option method=gear abstol=1e-15 reltol=1e-4 vntol=1e-8
 * 1 fF on every node, a lower bound on its wire capacitance. The bare inner nodes of kit
 * standard cells, driven through a source resistance, stopped ngspice with a too-small time step.
 .option cshunt=1e-15
@@ -49,11 +49,13 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vin) v(xdut.hold) v(ready)
+save v(vdd) v(vin) v(xdut.hold) v(ready) v(xdut.xcore.xnull.vboot) v(xdut.xcore.xnull.g1)
 tran 1u 1.66m
 
 * Hand the waveforms to the measurement script
 let hold = v(xdut.hold)
-wrdata iin.txt vdd vin hold ready
+let vboot = v(xdut.xcore.xnull.vboot)
+let g1 = v(xdut.xcore.xnull.g1)
+wrdata iin.txt vdd vin hold ready vboot g1
 .endc
 .end

@@ -189,7 +189,10 @@ def iin_figures(wave):
     if t_ready + REFRESH_TIME >= first:
         raise MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, too late for a refresh before the droop window")
     current = droop_current(time, wave["vin"], first, last)
-    return {"iin_signed_pa": current * 1e12, "iin_pa": abs(current) * 1e12}
+    window = (time >= first) & (time <= last)
+    return {"iin_signed_pa": current * 1e12, "iin_pa": abs(current) * 1e12,
+            "vboot_v": window_mean(time, wave["vboot"], first, last),
+            "s1_vgs_max_v": float(np.max(wave["g1"][window] - wave["vin"][window]))}
 
 
 def track_figures(wave, step_at=13.25 * PERIOD):
@@ -331,7 +334,7 @@ def trim_figures(folder):
 
 BENCHES = {
     "wakeup": (WAKEUP_NAMES, wakeup_figures),
-    "iin": (["vdd", "vin", "hold", "ready"], iin_figures),
+    "iin": (["vdd", "vin", "hold", "ready", "vboot", "g1"], iin_figures),
     "track": (["vdd", "vin", "vout", "hold"], track_figures),
     "supply": (["vdd", "en", "idd", "hold", "vin"], supply_figures),
 }

@@ -193,7 +193,8 @@ def test_droop_current_sign_and_size():
 def test_iin_needs_a_finished_trim():
     time = np.linspace(0, 1.92e-3, 2001)
     wave = {"time": time, "vdd": np.full_like(time, 1.2), "vin": np.full_like(time, 0.35),
-            "hold": np.where(time < 1.0e-3, 1.2, 0.0), "ready": np.where(time < 1.0e-3, 0.0, 1.2)}
+            "hold": np.where(time < 1.0e-3, 1.2, 0.0), "ready": np.where(time < 1.0e-3, 0.0, 1.2),
+            "vboot": np.full_like(time, 0.95), "g1": np.zeros_like(time)}
     with pytest.raises(measure.MeasureError):
         measure.iin_figures(wave)
 
@@ -202,8 +203,12 @@ def iin_waveforms(current, ready_at=700e-6):
     """An input-current run: the hold capacitor droops at a known current after the refresh."""
     time = np.linspace(0, 1.66e-3, 16601)
     vin = 0.35 - current / measure.HOLD_CAPACITANCE * np.clip(time - ready_at, 0, None)
+    # S1's gate pulses to VBOOT in the first half of each period
+    vboot = np.full_like(time, 0.95)
+    g1 = np.where((time % measure.PERIOD) < 0.5 * measure.PERIOD, vboot, 0.0)
     return {"time": time, "vdd": np.full_like(time, 1.2), "vin": vin,
-            "hold": np.where(time < ready_at, 1.2, 0.0), "ready": np.where(time < ready_at, 0.0, 1.2)}
+            "hold": np.where(time < ready_at, 1.2, 0.0), "ready": np.where(time < ready_at, 0.0, 1.2),
+            "vboot": vboot, "g1": g1}
 
 
 def test_iin_known_answer_in_both_signs():
@@ -213,6 +218,13 @@ def test_iin_known_answer_in_both_signs():
     figures = measure.iin_figures(iin_waveforms(-1.5e-12))
     assert figures["iin_signed_pa"] == pytest.approx(-1.5, rel=1e-3)
     assert figures["iin_pa"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_iin_bootstrap_levels():
+    figures = measure.iin_figures(iin_waveforms(3e-12))
+    assert figures["vboot_v"] == pytest.approx(0.95, abs=1e-6)
+    # VIN is 0.35 V less the droop at the end of the window, so S1 sees just over 0.6 V
+    assert figures["s1_vgs_max_v"] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_iin_late_ready_fails():
