@@ -44,8 +44,7 @@ XDUT vdd 0 en clk vin vout ready azbuf
 
 .control
 set num_threads=1
-* Restore the analog truncation tolerance. ngspice lowers trtol from 7 to 1 when the
-* circuit holds code models, and this bench's tight reltol already keeps its steps short.
+* Restore the analog truncation tolerance, which ngspice lowers to 1 for code models
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
