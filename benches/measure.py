@@ -332,6 +332,18 @@ def trim_figures(folder):
     }
 
 
+def null_noise_figures(folder):
+    """Own auxiliary pair's range at its gate, the worse side, against alpha_n times the stage's 6-sigma offset."""
+    printed = read_figures(Path(folder) / "run.log", ["aux_range_gate_pos_mv", "aux_range_gate_neg_mv",
+                                                      "alpha_n_6sigma_mv"])
+    if printed["alpha_n_6sigma_mv"] <= 0:
+        raise MeasureError(f"alpha_n times the 6-sigma offset is {printed['alpha_n_6sigma_mv']:.6g} mV, not positive")
+    worse = min(printed["aux_range_gate_pos_mv"], printed["aux_range_gate_neg_mv"])
+    if worse <= 0:
+        raise MeasureError(f"the own pair's range of {worse:.6g} mV on its worse side is not positive")
+    return {"null_aux_margin": worse / printed["alpha_n_6sigma_mv"]}
+
+
 BENCHES = {
     "wakeup": (WAKEUP_NAMES, wakeup_figures),
     "iin": (["vdd", "vin", "hold", "ready", "vboot", "g1"], iin_figures),
@@ -341,7 +353,7 @@ BENCHES = {
 
 
 def main(argv):
-    folder_benches = {"pm": pm_figures, "trim": trim_figures}
+    folder_benches = {"pm": pm_figures, "trim": trim_figures, "null_noise": null_noise_figures}
     if len(argv) != 2 or argv[1] not in list(BENCHES) + list(folder_benches):
         print(f"usage: measure.py {{{'|'.join(list(BENCHES) + list(folder_benches))}}}", file=sys.stderr)
         return 2

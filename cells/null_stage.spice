@@ -19,6 +19,12 @@ XIM swmb swm VDD VSS sg13g2_inv_1
 * Connect the comparator only in phi1 of a trial, so its input capacitance never meets C_N
 XAC swc PH1 HOLD VDD VSS sg13g2_and2_1
 XIC swcb swc VDD VSS sg13g2_inv_1
+* Reset NOUT from the start of phi2 to the start of phi1 in a trial, so the comparator's input carries
+* nothing into the next trial. The reset outlasts phi2 to absorb the comparator's kick when the strobe
+* falls at the clock edge, and starts only after the non-overlap gap, when the decision is latched.
+XNR1 rsq PH1 rsqb VDD VSS sg13g2_nor2_1
+XNR2 rsqb PH2 rsq VDD VSS sg13g2_nor2_1
+XARS swr rsq HOLD VDD VSS sg13g2_and2_1
 
 * Replica gate-source voltage
 * 2/4 um hv NMOS: 50 nA/um gives Vgs about 0.6 V at tt (hv_nmos table, l = 4)
@@ -26,7 +32,7 @@ XMREP vrep vrep VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * 2/4 um: one PBIAS unit, 100 nA
 XMREPB vrep PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
-* Flying capacitor, VBOOT = VOUT + VREP
+* Flying capacitor, VBOOT = vloc + VREP
 * The capacitor charges while PH1 is low and transfers during PH1. Low PH1 also gives both plates
 * a DC path, which the operating point needs.
 XNF0 fgnd PH1 fout VDD VSS sg13g2_nor2_1
@@ -38,30 +44,42 @@ XCF ftop fbot cap_cmim w=14u l=14u
 XCR vboot VSS cap_cmim w=8.2u l=8.2u
 * 0.3/0.13 um: charges 300 fF well inside a phase
 XMFB0 fbot fgnd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 0.3/0.13 um: as XMFB0, VOUT is at most 0.5 V
-XMFB1 fbot fout VOUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* 0.3/0.13 um: as XMFB0, vloc is at most 0.5 V
+XMFB1 fbot fout vloc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Take the bottom plate's charge from a local reservoir that refills from VOUT through a few tens of MOhm.
+* A direct switch to VOUT dumped about 10 fC on the output at every PH1 rise.
+* 1 pF: the 10 fC a period dips vloc by about 10 mV
+XCL vloc VSS cap_cmim w=25.8u l=25.8u
+* 0.6/3 um hv NMOS at the replica's Vgs: about 30 MOhm, so vloc refills over about 30 us. At 0.3/6 um
+* vloc lay 42 mV below VOUT at ff_hot and 0.5 V, which took VBOOT down with it.
+XMRL vloc vboot VOUT VSS sg13_hv_nmos w=0.6u l=3u ng=1
 * 1/0.13 um: Vgs is only VDD - VREP, down to about 0.4 V at ss
 XMFT0 ftop fgnd vrep VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * 1/0.13 um: bulk on VBOOT, which can lie above VDD
 XMFT1 ftop foutb vboot vboot sg13_lv_pmos w=1u l=0.13u ng=1
-* 0.3/2 um hv PMOS diode from VDD: gives VBOOT a DC path and a start at power-up.
-* Keep its bulk on VDD. A bulk on VBOOT forward-biases the source junction and holds VBOOT
-* near VDD - 0.5 V, which raises the Vgs of S1 and the dummy at ff.
-XMSU vboot vboot VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
+* Start-up path from VDD, switched off when HOLD falls
+* A permanent diode held VBOOT near VDD - 0.4 V at ff_hot, 0.17 V above its design value. While
+* HOLD is high it lifts VBOOT, and with it the gate of XMRL, so vloc follows VOUT at once after EN.
+* The switch sits at VDD, because a diode above a switch left their shared node without a
+* defined voltage and stopped the operating point at ss_cold.
+* 0.3/0.45 um hv PMOS switch, open once HOLD falls
+XMSS su holdb VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1
+* 0.3/2 um hv PMOS diode, bulk on VDD, which VBOOT never exceeds by a junction drop
+XMSU vboot vboot su VDD sg13_hv_pmos w=0.3u l=2u ng=1
 
 * Bootstrapped gate drivers
 * 0.3/0.5 um: the longer channel keeps the leak from VBOOT small when VBOOT sits just above VDD
 XMG1P g1 s1enb vboot vboot sg13_lv_pmos w=0.3u l=0.5u ng=1
-* 0.3/0.13 um: minimum pull-down
-XMG1N g1 s1enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* 0.3/0.45 um hv: the lv minimum leaked 0.3 nA from VBOOT at ff_hot, about 11 fC a period
+XMG1N g1 s1enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 * 0.3/0.5 um: as XMG1P
 XMGDP gd s1en vboot vboot sg13_lv_pmos w=0.3u l=0.5u ng=1
-* 0.3/0.13 um: minimum pull-down
-XMGDN gd s1en VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* 0.3/0.45 um hv: as XMG1N
+XMGDN gd s1en VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 * 0.3/0.5 um: as XMG1P
 XMG3P g3 s3enb vboot vboot sg13_lv_pmos w=0.3u l=0.5u ng=1
-* 0.3/0.13 um: minimum pull-down
-XMG3N g3 s3enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* 0.3/0.45 um hv: as XMG1N
+XMG3N g3 s3enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * Input switches
 * 0.3/0.13 um: 0.04 um2 of gate at Vgs 0.6 V tunnels about 0.03 pA, on-resistance well under 10 MOhm
@@ -124,8 +142,10 @@ XMAT2 auxa PBIAS auxm1 VDD sg13_lv_pmos w=2u l=4u ng=1
 XMAT3 auxm2 PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 * 2/4 um: PBIAS unit
 XMAT4 auxb PBIAS auxm2 VDD sg13_lv_pmos w=2u l=4u ng=1
-* 0.5/184 um rhigh, 0.5 MOhm: gm_aux about 0.55 uS for alpha_n near 9, range I_tail / gm_aux about 90 mV at the gate
-XRAUX auxa auxb VSS rhigh w=0.5e-6 l=184e-6
+* 0.5/736 um rhigh, 2 MOhm: alpha_n near 12, which puts the phi2 loop's tau near 8 us with C_N at 10 pF.
+* The input-referred range, about I_tail over the preamp pair's gm, must cover the stage's 6-sigma offset
+* of about 12 mV, with alpha_n times that inside the hold node's half-swing of about 0.2 V.
+XRAUX auxa auxb VSS rhigh w=0.5e-6 l=736e-6
 * 2/2 um: gm/ID 30 at 50 nA (lv_pmos table, l = 2), gate leak on C_N well under 0.1 pA
 XMAN pb vcn auxa VDD sg13_lv_pmos w=2u l=2u ng=1
 * 2/2 um: matched to XMAN
@@ -159,6 +179,8 @@ XMSND vcn ph2b vcn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMSC onull swc NOUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * 0.3/0.13 um: PMOS half, lets NOUT rail high
 XMSCP onull swcb NOUT VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* 0.3/0.13 um: resets the comparator's 0.5 pF in a few ns with Vgs above 0.75 V
+XMSR NOUT swr VREF_AUX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Clamps to VREF_AUX
 * 0.15/0.13 um: minimum switch, off leak about 1 pA at ff_hot
@@ -169,7 +191,8 @@ XMCN vcn enb VREF_AUX VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * Hold capacitors
 * 2 pF: tau = 150 * 2 pF / 13 uS = 23 us, 46 us with the phi1 duty, about 4 time constants in 200 us
 XCM VCM VSS cap_cmim w=36.5u l=36.5u
-* 2 pF: tau = alpha_n * C_N / gm_1 about 1.5 us, and the phi2 loop crosses over well below the preamp pole
-XCN vcn VSS cap_cmim w=36.5u l=36.5u
+* 10 pF: tau = alpha_n * C_N / gm_1 near 8 us, so about 20 uV rms of the stage's noise is sampled onto
+* C_N each period, where 2 pF sampled about 45 uV
+XCN vcn VSS cap_cmim w=81.6u l=81.6u
 
 .ends null_stage

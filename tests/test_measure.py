@@ -407,3 +407,19 @@ def test_phase_margin_takes_the_last_crossing():
     unity, margin = measure.phase_margin(frequency, loop)
     assert unity > 1e5
     assert 0 < margin < 90
+
+
+def test_null_aux_margin_takes_the_worse_side_in_both_orders(tmp_path):
+    (tmp_path / "run.log").write_text("aux_range_gate_pos_mv = 196\naux_range_gate_neg_mv = 140\nalpha_n_6sigma_mv = 70\n")
+    assert measure.null_noise_figures(tmp_path)["null_aux_margin"] == pytest.approx(2.0)
+    (tmp_path / "run.log").write_text("aux_range_gate_pos_mv = 140\naux_range_gate_neg_mv = 196\nalpha_n_6sigma_mv = 140\n")
+    assert measure.null_noise_figures(tmp_path)["null_aux_margin"] == pytest.approx(1.0)
+
+
+def test_null_aux_margin_missing_or_garbled_fails(tmp_path):
+    (tmp_path / "run.log").write_text("aux_range_gate_pos_mv = 196\nalpha_n_6sigma_mv = 70\n")
+    with pytest.raises(measure.MeasureError):
+        measure.null_noise_figures(tmp_path)
+    (tmp_path / "run.log").write_text("aux_range_gate_pos_mv = 196\naux_range_gate_neg_mv = wide\nalpha_n_6sigma_mv = 70\n")
+    with pytest.raises(measure.MeasureError):
+        measure.null_noise_figures(tmp_path)
