@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/azbuf.toml
+LAYOUT_CONFIG := signoff/null_stage.toml
 GMID_TABLES := build/gmid/lv_nmos.csv build/gmid/lv_pmos.csv build/gmid/hv_nmos.csv build/gmid/hv_pmos.csv
 
-.PHONY: all gmid rtl test unit signoff wakeup-plot crossings clean
+.PHONY: all gmid rtl layout test unit signoff wakeup-plot crossings clean
 
-all: gmid rtl
+all: gmid rtl layout
 
 # Generate the gm/ID tables from the kit
 gmid: $(GMID_TABLES)
@@ -21,20 +22,34 @@ build/rtl/azctl: rtl/azctl.sv rtl/azctl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/azctl.sv rtl/azctl_cosim.sv
 
-# Run the project's own tests beside the sign-off, because both are long simulations
+# Draw the nulling stage from the kit's cells
+layout: build/gds/null_stage.gds
+
+build/gds/null_stage.gds: layout/null_stage.py
+	$(PYTHON) layout/null_stage.py
+
+doc/null_stage_layout.png: layout/null_stage.py
+	$(PYTHON) layout/null_stage.py --picture $@
+
+# Run the project's own tests and the drawn stage's sign-off beside the whole sign-off, because all
+# are long simulations
 test: all
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	signoff run $(LAYOUT_CONFIG) > build/null_stage.log 2>&1 & layout=$$!; \
 	signoff run $(CONFIG); status=$$?; \
+	wait $$layout; layout_status=$$?; \
 	wait $$unit; unit_status=$$?; \
+	echo "== sign-off of the drawn nulling stage"; cat build/null_stage.log; \
 	echo "== project tests"; cat build/unit.log; \
-	test $$status -eq 0 && test $$unit_status -eq 0
+	test $$status -eq 0 && test $$layout_status -eq 0 && test $$unit_status -eq 0
 
 unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
 # Wake-up at the typical corner with a plot of VOUT - VIN
 wakeup-plot: all
