@@ -53,7 +53,7 @@ CNOUT nout 0 5f
 .control
 set num_threads=1
 save v(vin)
-tran 20n 1.488m
+tran 1u 1.488m
 echo "progress: transient done"
 
 * Sample VIN in the middle of phi2 of periods 12 and 22, with every switch on it open. VBOOT settles
