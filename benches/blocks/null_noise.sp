@@ -130,6 +130,11 @@ meas tran r_lo find v(vref) at=222u
 meas tran r_hi find v(vref) at=238u
 meas tran e_max max err from=30u to=380u
 meas tran e_min min err from=30u to=380u
+* Refuse a slope window in which the pair already clips, because the slope would read too steep
+if (e_lo gt 0.5 * e_max) | (e_hi gt 0.5 * e_max) | (e_lo lt 0.5 * e_min) | (e_hi lt 0.5 * e_min)
+  echo "error: the error clips inside the slope window, no range figures"
+  quit
+end
 let alpha_n = abs((r_hi - r_lo) / (e_hi - e_lo))
 let range_pos_mv = e_max * 1e3
 let range_neg_mv = -e_min * 1e3
