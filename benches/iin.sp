@@ -1,5 +1,5 @@
 azbuf input current from the hold capacitor droop
-.param vin=0.35 en_at=20u period={1/15k} isink=0
+.param vin=0.35 t_sample=15u en_at=20u period={1/15k} isink=0
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -15,14 +15,16 @@ REN en_src en 1k
 CHOLD vin 0 10p
 .ic v(vin)={vin}
 
-* Refresh the hold capacitor from the reference for about 7 us after READY rises,
-* as the chip's sample-and-hold must, because the wake-up moves VIN by millivolts.
-* The conductance is exactly zero outside the pulse, so the bench adds no leakage.
+* Sample the reference onto the hold capacitor for the first 15 us, and refresh it for about 7 us
+* after READY rises, as the chip's sample-and-hold must, because the wake-up moves VIN by millivolts.
+* The sampling does not rely on the operating point, which at ss_cold left VIN up to 0.24 V
+* from its initial condition. The conductance is exactly zero outside both windows, so the bench adds
+* no leakage.
 VREF ref 0 {vin}
 RREADY ready readyd 1Meg
 CREADY readyd 0 10p
-BREFRESH ref vin I = (v(ref) - v(vin)) * 1e-4
-+ * 0.25 * (1 + tanh((v(ready) - {0.5*vdd}) / 0.02)) * (1 + tanh(({0.5*vdd} - v(readyd)) / 0.02))
+BREFRESH ref vin I = (v(ref) - v(vin)) * 1e-4 * (0.5 * (1 - tanh((time - {t_sample}) / 0.2e-6))
++ + 0.25 * (1 + tanh((v(ready) - {0.5*vdd}) / 0.02)) * (1 + tanh(({0.5*vdd} - v(readyd)) / 0.02)))
 
 * Known extra sink for the bench's own check (zero in normal runs)
 ISINK vin 0 {isink}

@@ -15,7 +15,12 @@ XMP0 pg pg VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 XMT hs pg VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 * hv 80/0.4 um ng=8, bulk on VDD: 1.25 nA/um, the density of the 160/0.4 um preamp devices at 200 nA
 * each, so Vsg is the same (0.50 V at ss, 0 C, hv_pmos table, l = 0.4)
-XMR hd VOUT hs VDD sg13_hv_pmos w=80u l=0.4u ng=8
+XMR hd vf hs VDD sg13_hv_pmos w=80u l=0.4u ng=8
+* Filter the replica's gate, so the overshoot of VOUT when the hold capacitor is refreshed does not
+* reset the sequencer. A 225 mV refresh step at ss_cold with VIN = 0.5 V did.
+* 2 MOhm rhigh and 2 pF: 4 us, short against the supply ramps that the block watches
+XRF VOUT vf VSS rhigh w=0.5u l=735u
+XCF vf VSS cap_cmim w=36.5u l=36.5u
 
 * compare the replica current with one unit
 * 4/4 um ng=4: diode of four NBIAS units for the replica current
