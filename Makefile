@@ -5,7 +5,7 @@ CONFIG := signoff/azbuf.toml
 LAYOUT_CONFIG := signoff/null_stage.toml
 GMID_TABLES := build/gmid/lv_nmos.csv build/gmid/lv_pmos.csv build/gmid/hv_nmos.csv build/gmid/hv_pmos.csv
 
-.PHONY: all gmid rtl layout test unit signoff wakeup-plot crossings clean
+.PHONY: all gmid rtl layout test unit signoff wakeup-plot crossings trim-search clean
 
 all: gmid rtl layout
 
@@ -68,6 +68,10 @@ crossings: all
 	signoff sim $(CROSSINGS) wakeup --corner $(CROSSING_CORNERS) --samples 0 --at vin=0.2,0.5 -j 4 \
 		--out build/crossings/wakeup 2>&1 | tee -a build/crossings.log
 	$(PYTHON) doc/record_runs.py build/crossings.log doc/crossings.txt "make crossings"
+
+# Wake-ups at ss_cold with a main offset of +6 and -6 mV, outside CI
+trim-search: all
+	$(PYTHON) benches/trim_search.py
 
 clean:
 	rm -rf build

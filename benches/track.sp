@@ -32,8 +32,8 @@ XDUT vdd 0 en clk vin vout ready azbuf
 
 .control
 set num_threads=1
-* Restore the analog truncation tolerance, which ngspice lowers to 1 for code models
-set xtrtol=7
+* Keep the trtol of 1 that ngspice sets for code models. With 7, two of 18 wake-ups and two of
+* three ss_cold mismatch samples stopped with a too-small time step.
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vin) v(vout) v(xdut.hold)

@@ -35,6 +35,14 @@ meas tran t2fall2 when v(ph2)=$&half td=130u fall=2
 meas tran ph1_off max v(ph1) from=1u to=69u
 meas tran ph2_off max v(ph2) from=1u to=69u
 
+* PH1 edges, 10 to 90 %
+let lo = 0.1*v(vdd)[0]
+let hi = 0.9*v(vdd)[0]
+meas tran r10 when v(ph1)=$&lo td=130u rise=1
+meas tran r90 when v(ph1)=$&hi td=130u rise=1
+meas tran f90 when v(ph1)=$&hi td=130u fall=1
+meas tran f10 when v(ph1)=$&lo td=130u fall=1
+
 * current over whole periods
 meas tran idd avg i(vdd) from=135.33u to=268.67u
 
@@ -43,11 +51,15 @@ let gap21_ns = 1e9*(t1rise - t2fall)
 let ph1_width_us = 1e6*(t1fall - t1rise)
 let ph2_width_us = 1e6*(t2fall2 - t2rise)
 let idd_na = -1e9*idd
+let ph1_rise_ns = 1e9*(r90 - r10)
+let ph1_fall_ns = 1e9*(f10 - f90)
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
 echo "ph1_width_us = $&ph1_width_us"
 echo "ph2_width_us = $&ph2_width_us"
 echo "idd_na = $&idd_na"
+echo "ph1_rise_ns = $&ph1_rise_ns"
+echo "ph1_fall_ns = $&ph1_fall_ns"
 let ph_off_mv = 1000*max(ph1_off, ph2_off)
 echo "ph_off_max_mv = $&ph_off_mv"
 .endc

@@ -1,5 +1,8 @@
 Pump with its bias into a resistive load
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
+* Tolerances, shunt capacitance and step limit as in the whole-circuit decks, so the time
+* points counted here are the ones the pump adds to a wake-up run
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-14
+.option cshunt=1e-15
 
 * supply and enable
 VDD vdd 0 {vdd}
@@ -17,11 +20,8 @@ XRL3 l2 l3 0 rhigh w=0.5u l=67.5u
 XRL4 l3 lb 0 rhigh w=0.5u l=67.5u
 Vload lb 0 0
 
-* Run the full 2.1 ms of a whole-circuit transient, so the analysis time printed at
-* the end can be compared with the budget. The 0.1 us step limit only matters
-* between plate edges.
-.save v(vdd) v(vpump) v(xpump.phy) i(vdd) i(vload)
-.tran 0.1u 2.1m 0 0.1u
+.save v(vdd) v(vpump) v(xpump.bota) i(vdd) i(vload)
+.tran 1u 2.1m
 
 .control
 set num_threads=1
@@ -43,19 +43,25 @@ meas tran iload avg i(vload) from=1.9m to=2.1m
 meas tran idd avg i(vdd) from=1.9m to=2.1m
 meas tran idd_off avg i(vdd) from=5u to=20u
 
-* oscillator frequency over 10 periods
+* oscillator frequency over 10 periods of plate A
 let half = 0.5*v(vdd)[0]
-meas tran tfirst when v(xpump.phy)=$&half td=1.9m rise=1
-meas tran tlast when v(xpump.phy)=$&half td=1.9m rise=11
+meas tran tfirst when v(xpump.bota)=$&half td=1.9m rise=1
+meas tran tlast when v(xpump.bota)=$&half td=1.9m rise=11
+
+* Count the accepted time points inside those 10 periods
+let inside = (time ge tfirst) * (time le tlast)
+let points = mean(inside)*length(time)
 
 let ripple_mv = 1000*(vpump_max - vpump_min)
 let fosc_khz = 10/(tlast - tfirst)/1000
+let points_per_cycle = points/10
 let idd_ua = -1e6*idd
 let idd_off_na = -1e9*idd_off
 let iload_ua = 1e6*iload
 echo "vpump_v = $&vpump_v"
 echo "ripple_mv = $&ripple_mv"
 echo "fosc_khz = $&fosc_khz"
+echo "points_per_cycle = $&points_per_cycle"
 echo "idd_ua = $&idd_ua"
 echo "iload_ua = $&iload_ua"
 echo "idd_off_na = $&idd_off_na"
