@@ -27,8 +27,8 @@ XMNR T NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 XMPR T EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * ring oscillator, both sides starved
-* A regenerative (Schmitt) stage here made ngspice stop with a too-small
-* timestep, so the ring has plain gain stages only.
+* The ring has plain gain stages only. A latch or Schmitt stage here lets ngspice take
+* long steps up to the moment it flips, and such runs stopped with a too-small time step.
 * 1/4 um and 0.5/4 um: unit copies of PO and NL, 50 nA per stage each way
 XMU1 U1 PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 XMU2 U2 PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
@@ -43,7 +43,7 @@ XMP2 R2 R1 U2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN2 R2 R1 D2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP3 R3 R2 U3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN3 R3 R2 D3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 170 fF each: about 100 kHz at tt, 57 kHz at ss_cold and 185 kHz at ff_hot
+* 170 fF each: about 98 kHz at tt, 57 kHz at ss_cold and 185 kHz at ff_hot
 XCR1 R1 VSS cap_cmim w=10.6u l=10.6u
 XCR2 R2 VSS cap_cmim w=10.6u l=10.6u
 XCR3 R3 VSS cap_cmim w=10.6u l=10.6u
@@ -56,17 +56,6 @@ XCD1 D1 VSS cap_cmim w=3.7u l=3.7u
 XCD2 D2 VSS cap_cmim w=3.7u l=3.7u
 XCD3 D3 VSS cap_cmim w=3.7u l=3.7u
 
-* square the ring edge
-* 0.15/4 um: weak first stage, crowbar current near 0.1 uA on the slow ramp (lv_pmos L = 4 um, 0.15 uA/um at Vsg 0.45 V)
-XMPQ Q R3 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1
-XMNQ Q R3 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
-* 20 fF on the first stage's output. Left bare, this slow node stopped ngspice with a
-* too-small time step as the ring edge passed through.
-XCQ Q VSS cap_cmim w=3.7u l=3.7u
-* 0.3/0.5 um: second stage, its input already moves about 10 times faster
-XMPZ Z Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMNZ Z Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-
 * park the ring in power-down
 * 0.3/0.5 um: off-state leakage only (lv_nmos L = 0.5 um, 2 nA/um at Vgs 0.05 V)
 XKP1 R1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
@@ -74,25 +63,44 @@ XKN2 R2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XKP3 R3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xenb ENB EN VDD VSS sg13g2_inv_1
 
+* square the ring edge
+* 0.15/4 um: weak first stage, crowbar current near 0.1 uA on the slow ramp (lv_pmos L = 4 um, 0.15 uA/um at Vsg 0.45 V)
+XMPQ Q R3 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1
+XMNQ Q R3 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
+* 20 fF on Q. Left bare, this slow node stopped ngspice with a too-small time step as
+* the ring edge passed through.
+XCQ Q VSS cap_cmim w=3.7u l=3.7u
+* 1.2/1 um and 0.3/1 um: about 30 uA each way (lv_pmos 24.5 uA/um, lv_nmos 137 uA/um at full drive, L = 1 um)
+XMPZ Z Q VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1
+XMNZ Z Q VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+* 50 fF on Z and on Y: with the 30 uA above, each edge takes about 2 ns instead of the tens of
+* picoseconds of a kit gate
+XCZ Z VSS cap_cmim w=5.8u l=5.8u
+* 1.2/1 um and 0.3/1 um: as Z, gives the complement for plate B one stage later
+XMPY Y Z VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1
+XMNY Y Z VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XCY Y VSS cap_cmim w=5.8u l=5.8u
+
 * drive the bottom plates
-* A plain inverter takes the ring's edge, because the parked ring already holds the plates
-* in power-down. A NAND with EN here stopped ngspice with a too-small time step at its
-* inputs on the slow ring edge.
-Xgate PHY Z VDD VSS sg13g2_inv_1
-Xdrva DRVA PHY VDD VSS sg13g2_inv_1
-Xdrvb DRVB PHY VDD VSS sg13g2_buf_1
-* 5 kOhm: limits the driver current into the flying caps. With bare drivers,
-* ngspice often stopped with a too-small timestep.
-XRDA DRVA BOTA VSS rppd w=0.5u l=9.75u
-XRDB DRVB BOTB VSS rppd w=0.5u l=9.75u
+* Own inverters replace the kit gates and series resistors, so the drive current is set by
+* the devices themselves and no node in the pump switches in picoseconds. The parked ring
+* holds the plates still in power-down.
+* 2.4/1 um and 0.6/1 um: about 60 uA at full drive (lv_pmos 24.5 uA/um, lv_nmos 137 uA/um, L = 1 um), so the 80 pF plates complete their swing within a microsecond
+XMPDA BOTA Z VDD VDD sg13_lv_pmos w=2.4u l=1u ng=1
+XMNDA BOTA Z VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1
+XMPDB BOTB Y VDD VDD sg13_lv_pmos w=2.4u l=1u ng=1
+XMNDB BOTB Y VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1
+* 0.5 pF on each bottom plate: with 60 uA the free part of each plate edge takes about 10 ns
+XCBA BOTA VSS cap_cmim w=18.3u l=18.3u
+XCBB BOTB VSS cap_cmim w=18.3u l=18.3u
 
 * cross-coupled doubler
-* 80 pF: sized for the slow clock, 1.95 V at 2.7 uA and 57 kHz (ss_cold)
+* 80 pF: 2.03 V at 57 kHz on the block bench at ss_cold. With 60 pF the ripple came close
+* to the 5% start-up band and VPUMP took 93 us to settle there.
 XCFA TOPA BOTA cap_cmim w=231u l=231u
 XCFB TOPB BOTB cap_cmim w=231u l=231u
 * hv 16/0.45 um: gate swings to 2 VDD. The source sits at VDD, so body effect leaves
 * little overdrive at ss_cold (hv_nmos ss 0 C, 17 uA/um at Vgs 1.05 V before body effect).
-* The width is doubled from 8 um so the larger flying caps still bootstrap in a few cycles.
 XMFA TOPA TOPB VDD VSS sg13_hv_nmos w=16u l=0.45u ng=1
 XMFB TOPB TOPA VDD VSS sg13_hv_nmos w=16u l=0.45u ng=1
 * hv 8/0.4 um: Vsg = VDD, about 5 uA/um at ss_cold (hv_pmos ss 0 C, Vsg 1.05 V)
@@ -100,7 +108,6 @@ XMOA TOPA TOPB VPUMP VPUMP sg13_hv_pmos w=8u l=0.4u ng=1
 XMOB TOPB TOPA VPUMP VPUMP sg13_hv_pmos w=8u l=0.4u ng=1
 
 * reservoir
-* 36 pF: with a flying cap in parallel, 113 mV ripple at tt and 190 mV at 2.7 uA (ss_cold).
-* A larger reservoir slows the ss_cold start-up, because each cycle moves VPUMP by a smaller step.
+* 36 pF: with a flying cap in parallel, 120 mV ripple at tt and 126 mV at ss_cold
 XCRES VPUMP VSS cap_cmim w=155u l=155u
 .ends pump
