@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/azbuf.toml
 LAYOUT_CONFIG := signoff/null_stage.toml
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n > 2 ? n - 1 : 1)))
 GMID_TABLES := build/gmid/lv_nmos.csv build/gmid/lv_pmos.csv build/gmid/hv_nmos.csv build/gmid/hv_pmos.csv
 
 .PHONY: all gmid rtl layout test unit signoff wakeup-plot crossings trim-search clean
@@ -32,12 +33,13 @@ doc/null_stage_layout.png: layout/null_stage.py
 	$(PYTHON) layout/null_stage.py --picture $@
 
 # Run the project's own tests and the drawn stage's sign-off beside the whole sign-off, because all
-# are long simulations
+# are long simulations. The whole sign-off leaves a core to the others, so that runs sharing cores
+# stay within their time-outs.
 test: all
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
-	signoff run $(LAYOUT_CONFIG) > build/null_stage.log 2>&1 & layout=$$!; \
-	signoff run $(CONFIG); status=$$?; \
+	signoff run $(LAYOUT_CONFIG) -j 1 > build/null_stage.log 2>&1 & layout=$$!; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); status=$$?; \
 	wait $$layout; layout_status=$$?; \
 	wait $$unit; unit_status=$$?; \
 	echo "== sign-off of the drawn nulling stage"; cat build/null_stage.log; \
