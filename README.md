@@ -21,7 +21,7 @@ main-path offset before the narrow stabilization loop takes over.
        VOUT -------->| own aux pair, low-gm OTA -> C_M (phi1), C_N (phi2)|---+--> comparator --> azctl --> READY
                      +--------------------------------------------------+        (SAR, sequencer)
    bias (beta multiplier)   pump (ring oscillator, doubler -> VPUMP)   clkgen (phi1, phi2)
-   por (supply detector and delay: EN and supply-good -> azctl)
+   por (supply detector and delay) -> headroom (nulling input's headroom) -> azctl enable
 ```
 
 ## Ports
@@ -34,13 +34,15 @@ main-path offset before the narrow stabilization loop takes over.
 | CLK | input | 15 kHz auto-zero clock |
 | VIN | input | the sampled reference on its hold capacitor |
 | VOUT | output | the buffered reference; floats while EN is low |
-| READY | output | rises when the trim has finished; refresh the hold capacitor after it rises |
+| READY | output | rises two and a half clock periods after the trim, once VOUT has settled; refresh the hold capacitor after it rises |
 
-Each wake-up moves the held reference by 14 to 20 mV, because the main input pair's source and
+Each wake-up moves the held reference by 16 to 18 mV, because the main input pair's source and
 well rise from ground with the tail, and their gate charge lands on the hold capacitor. Refresh the
-hold capacitor from the reference after READY rises and before you use VOUT. The benches refresh it
-for about 7 us through 10 kOhm, which leaves VIN 12 to 19 uV from the reference at tt (vin_error_uv
-of the wakeup bench).
+hold capacitor from the reference after READY rises and before you use VOUT. The benches sample the
+reference onto the hold capacitor before EN and refresh it for about 7 us through 10 kOhm after
+READY. The sequencer starts its trials only when the supply leaves the nulling input enough
+headroom for the input voltage (about 1.03 V at ss_cold with VIN = 0.5 V), and it restarts if the
+supply falls below that while the macro is awake.
 
 ## Blocks
 
@@ -52,17 +54,19 @@ their final sizes come from the block benches.
 | Block | Function | Current at tt, 27 C (block bench) |
 |---|---|---|
 | bias | Beta multiplier on rhigh with start-up, power-down clamps, VREF_AUX near 0.30 V | 0.42 uA |
-| por | Supply detector referenced to an lv NMOS's leakage, trip at 0.85 to 0.92 V, then a delay of 10 to 20 us; gives the sequencer EN and supply-good | 6.9 nA |
-| pump | Starved ring oscillator at 98 kHz and a cross-coupled hv doubler on 2 x 80 pF, VPUMP about 2.27 V | 5.95 uA with a 2.59 uA load |
-| clkgen | Non-overlapping PH1 and PH2 with gaps of 204 ns, gated by EN | 0.05 uA |
+| por | Supply detector referenced to an lv NMOS's leakage, trip at 0.85 to 0.92 V, then a delay of 10 to 20 us | 6.9 nA |
+| headroom | Copy of one nulling-preamp tail finger and its input device on VOUT; holds the sequencer until the copy carries 80% of its current | 0.39 uA |
+| pump | Starved ring oscillator at 98 kHz, plate drivers of its own devices and a cross-coupled hv doubler on 2 x 80 pF, VPUMP about 2.27 V | 6.08 uA with a 2.59 uA load |
+| clkgen | Non-overlapping PH1 and PH2 with gaps of 199 ns, each phase delayed by an RC and a long-channel inverter, gated by EN | 0.05 uA |
 | main_amp | hv PMOS pair 100/1 um from VPUMP, lv NMOS mirror, Miller stage, degenerated lv auxiliary pair (alpha_m about 104 to 114) | 3.33 uA from VDD and 2.65 uA from VPUMP |
-| trim_dac | 6-bit binary PMOS sources steered between X1 and X2, offset-binary | 0.30 uA |
-| null_stage | hv PMOS preamp, degenerated own auxiliary pair, 50 nA OTA, S1 and S3 at a constant Vgs, C_M and C_N of 2 pF | 0.65 uA |
+| trim_dac | 6-bit binary PMOS sources steered between X1 and X2, offset-binary, fed from an rppd-degenerated replica of the bias unit so that the step barely follows temperature | 0.50 uA |
+| null_stage | hv PMOS preamp, degenerated own auxiliary pair, 50 nA OTA, S1 and S3 at a constant Vgs from a bootstrap fed by a local reservoir, NOUT reset in every trial, C_M of 2 pF and C_N of 10 pF | 0.65 uA |
 | comparator | StrongARM with 0.5 pF input capacitors and a NAND SR latch | dynamic |
-| azctl | Synchroniser, two self-null periods, six SAR trials, HOLD released at a phi2 | logic, run through d_cosim |
+| azctl | Synchroniser, two self-null periods, six SAR trials, HOLD released at a phi2, READY after the loop settles | logic, run through d_cosim |
 
-The bias current follows the beta multiplier: 100 nA a unit at tt, 63 nA at ss_cold and 184 nA at
-ff_hot.
+The headroom and trim_dac currents come from one short transient of bias, headroom and trim_dac
+together at tt, which is not kept as a bench. The bias current follows the beta multiplier: 100 nA
+a unit at tt, 63 nA at ss_cold and 184 nA at ff_hot.
 
 ## Results
 
@@ -131,23 +135,33 @@ list.
 
 ## Commands
 
-On a fresh machine with the SG13G2 kit, ngspice, Icarus Verilog and signoff installed, run the
-wake-up at the typical corner and plot VOUT - VIN into doc/wakeup_tt.png:
+On a fresh machine with the SG13G2 kit, ngspice, Icarus Verilog, KLayout's Python ($PYTHON_EXE)
+and signoff installed, run the wake-up at the typical corner and plot VOUT - VIN into
+doc/wakeup_tt.png:
 
 ```
-python3 -m pip install numpy matplotlib && make wakeup-plot
+python3 -m pip install numpy matplotlib gdstk && make wakeup-plot
 ```
 
 Run the tests, which end with the whole sign-off:
 
 ```
-python3 -m pip install numpy pytest && make test
+python3 -m pip install numpy pytest gdstk && make test
 ```
 
-`make test` builds the gm/ID tables and the sequencer from source, and runs the project's own tests
-in tests/ (the measurement scripts, the measurements inside the startup and noise decks, and the
-known-answer check of the input-current bench) at the
-same time as `signoff run signoff/azbuf.toml`. It fails if either fails.
+`make test` builds the gm/ID tables, the sequencer and the nulling stage's GDS from source, and runs
+the project's own tests in tests/ (the measurement scripts, the measurements inside the startup,
+noise, power-on reset, headroom and nulling-noise decks, the capacitor-area report, and the
+known-answer check of the input-current bench) at the same time as `signoff run` on
+signoff/azbuf.toml and signoff/null_stage.toml. It fails if any of them fails, and .ci/run prints
+the CPU time of the whole run at its end.
+
+Two longer records run outside CI, and write their results into doc/:
+
+| Command | Record |
+|---|---|
+| `make crossings` | block benches and wake-ups at ss_cold, ff_hot with 1.08 V, ss with bcs passives and ff with wcs passives, into doc/crossings.txt |
+| `make trim-search` | wake-ups at ss_cold with a main offset of +6 and -6 mV, and whether the final code lies within one step of the ideal, into doc/trim_search.txt |
 
 ## Layout of the project
 
@@ -155,9 +169,10 @@ same time as `signoff run signoff/azbuf.toml`. It fails if either fails.
 |---|---|
 | cells/ | one subcircuit a block, and azbuf_core.spice and azbuf.spice, which connect them |
 | rtl/ | the wake-up sequencer azctl in SystemVerilog and its co-simulation shell |
-| benches/ | the ngspice decks of the sign-off and measure.py, which turns their waveforms into figures |
-| benches/blocks/ | block benches used while designing |
+| layout/ | null_stage.py, the gdstk script that draws the nulling stage from the kit's cells |
+| benches/ | the ngspice decks of the sign-off, measure.py, which turns their waveforms into figures, and trim_search.py |
+| benches/blocks/ | block benches, some of them sign-off rows |
 | gmid/ | gmid.py, which generates the gm/ID tables into build/gmid/ from the kit |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design failures, and the wake-up plot |
-| tests/ | known-answer tests of the measurement code, of the in-deck measurements and of the input-current bench |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures, the plots, the capacitor-area report and the run records |
+| tests/ | known-answer tests of the measurement code, of the in-deck measurements and of the input-current bench; cases/ holds test inputs and faults/ the planted faults |
