@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from decks import measure_part, printed_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
@@ -17,6 +19,7 @@ import measure  # noqa: E402
 BOLTZMANN = 1.380649e-23
 KELVIN = 27 + 273.15
 EDGE = 1e-9
+MEASURE_LINES = (".csparam", ".save", ".tran")
 FAILURE = re.compile(r"^\s*error\b|failed!\s*$|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
@@ -27,16 +30,6 @@ class Run:
     log: str
 
 
-def measure_part(bench):
-    """The csparam, save, tran and control lines of a bench, which hold its in-deck measurement."""
-    text = (ROOT / "benches" / bench).read_text()
-    control = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    if control is None:
-        raise AssertionError(f"{bench} has no control section")
-    lines = [line for line in text.splitlines() if line.startswith((".csparam", ".save", ".tran"))]
-    return "\n".join(lines + [control.group(0)])
-
-
 def run_deck(tmp_path, name, sources, bench):
     """Run the bench's measurement on stand-in sources.
 
@@ -44,17 +37,12 @@ def run_deck(tmp_path, name, sources, bench):
     measure, because signoff voids such a run and judges none of its figures.
     """
     deck = tmp_path / f"{name}.sp"
-    deck.write_text(f"{name}\n{sources}\n{measure_part(bench)}\n.end\n")
+    deck.write_text(f"{name}\n{sources}\n{measure_part(bench, MEASURE_LINES)}\n.end\n")
     print(f"{name}: ngspice on stand-ins for {bench}", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     log = result.stdout + result.stderr
     (tmp_path / "run.log").write_text(log)
-    figures = {}
-    for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        try:
-            figures[key] = float(value)
-        except ValueError:
-            pass
+    figures = printed_figures(result.stdout)
     failed = result.returncode != 0 or bool(FAILURE.search(log))
     print(f"{name}: {len(figures)} figures, {'failed' if failed else 'clean'}", flush=True)
     return Run(figures, failed, log)

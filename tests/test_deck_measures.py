@@ -1,24 +1,15 @@
 """Known-answer tests of the measurements written inside the startup and noise decks."""
 
 import math
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from decks import measure_part, printed_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
-
-
-def measure_part(bench):
-    """The save, tran and control lines of a bench, which hold its in-deck measurement."""
-    text = (ROOT / "benches" / bench).read_text()
-    control = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    if control is None:
-        raise AssertionError(f"{bench} has no control section")
-    lines = [line for line in text.splitlines() if line.startswith((".save", ".tran"))]
-    return "\n".join(lines + [control.group(0)])
 
 
 def run_deck(tmp_path, name, sources, bench):
@@ -28,13 +19,7 @@ def run_deck(tmp_path, name, sources, bench):
     print("running", deck, flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300)
-    figures = {}
-    for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        try:
-            figures[key] = float(value)
-        except ValueError:
-            pass
-    return figures
+    return printed_figures(result.stdout)
 
 
 def startup_sources(en_vpump_end, ramp_vpump_end):
