@@ -125,6 +125,47 @@ trim trials.
 Rows that are not met, and parts of the specification that are not built, are listed in
 signoff/pending, which `signoff run` prints.
 
+## Nulling stage layout
+
+The nulling stage is drawn by layout/null_stage.py from the kit's device cells and standard cells,
+127.6 um by 187.3 um (23,897 um2). The preamp pair is one 32-finger ABBA array, the OTA pair a
+4-finger ABBA device and the loads cross-quads. S1 and S3 share one drain on the input node, with
+their gate lines and drivers mirrored, and the C_M and C_N switches are mirrored about their shared
+comparator switches. C_N (10 pF) is four MIM units, because one unit may not exceed the kit's
+largest MIM, so C_M (2 pF) sits beside the C_N array rather than against it. `signoff run
+signoff/null_stage.toml` checks it with the kit's KLayout DRC, Magic and netgen LVS, extracts its
+capacitance (917.5 fF of wiring) and runs its input-current row on the extracted netlist. In every
+whole-circuit bench the stage is simulated extracted.
+
+![The nulling stage](doc/null_stage_layout.png)
+
+## Capacitor area
+
+`python3 doc/cap_area.py` reads the netlists and prints the MIM area of each block:
+
+| Block | MIM area (um2) |
+|---|---|
+| pump | 133,517 |
+| null_stage | 8,920 |
+| main_amp | 7,696 |
+| clkgen | 1,386 |
+| headroom | 1,332 |
+| comparator | 670 |
+| por | 641 |
+| bias | 132 |
+| whole macro | 154,293 |
+
+The pump's two 80 pF flying capacitors and its 36 pF reservoir hold 87% of the macro's MIM.
+Smaller ones missed the start-up row or the VPUMP headroom at ss_cold (see the design failures).
+
+## Sampled noise of the nulling stage
+
+ngspice has no periodic noise analysis, so the noise that the nulling stage samples onto C_N in
+every phi2 is an estimate from .noise of the stage in each phase (benches/blocks/null_noise.sp, on
+the schematic). It gives 20 to 25 uV rms a period referred to the input, 16 to 19 uV rms a period
+at VOUT, and 7.5 to 8.9 uV rms on the ten-period mean that the offset row averages, over tt,
+ss_cold and ff_hot. No transient shows this noise, because the devices are silent in a transient.
+
 ## Sign-off
 
 The project needs `signoff`, the project's sign-off command, installed on the machine. It runs the
