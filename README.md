@@ -70,60 +70,40 @@ a unit at tt, 63 nA at ss_cold and 184 nA at ff_hot.
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice with the kit's models. No
-layout is drawn yet, so no figure is extracted. The figures come from one run of `.ci/run` on a
-clean clone of commit 8c62ab6 with an empty HOME (called the CI run below). It took 101 minutes
-on eight cores and ended SIGNOFF OPEN, with every failed item on the pending list. Mismatch rows
-use the kit's mismatch models with signoff's fixed seeds.
+The figures below come from `signoff sim` runs of single benches and from a clean-clone run of
+.ci/run that was stopped after 52 minutes, before its verdict. Every whole-circuit figure is from
+the schematic of every block but null_stage, which is simulated extracted from its layout; the
+block-bench figures are schematic unless the row says extracted. Mismatch rows use signoff's fixed
+seeds. No full sign-off of this state has been seen, so these are not signed off.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Residual offset, five mismatch samples (uV) | within +/-50 | -2.6 to -14.0 | -5.3 to -13.5 (four samples) | -7.1 to -22.0 |
-| Residual offset without mismatch, VIN 0.35 V (uV) | within +/-50 | -10.2 | +1.6 | -17.9 |
-| Residual offset at VIN 0.2 and 0.5 V (uV) | within +/-50 | -2.6, -6.8 | +4.4, -4.7 | -25.3, -19.6 |
-| Offset after a wake-up with EN tied to the ramping supply (uV) | within +/-50 | -4.7 | tt only | tt only |
-| Wake-up to within 100 uV (us) | under 1000 | 713 | 780 | 713 |
-| VOUT minus the original reference, hold capacitor refreshed at READY (uV) | within +/-50 | 1.7 | 29.5 | -9.0 |
-| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.20 | 1.98 | 2.40 |
-| Input current at 70 C, VIN 0.2, 0.35 and 0.5 V (pA) | under 5 (stretch 1) | 0.072, 0.121, 0.187 | 0.149, 0.078, 0.064 | see below, 0.023 |
-| Tracking after a 0.2 V to 0.5 V step in phi1 (uV) | within +/-50 | -6.8 | tt only | tt only |
-| Supply current, active and powered down | under 20 uA and 100 nA | 10.30 uA, 38.4 nA | tt only | tt only |
-| Phase margin in phi1 and phi2 (deg) | at least 50 | 74.9, 75.3 | 80.3, 80.3 | 67.5, 68.0 |
-| The same at VIN 0.5 V with VPUMP at 1.98 V (deg) | at least 50 | 74.8, 75.2 | 79.8, 80.2 | 67.3, 67.7 |
-| Input noise at 50 kHz, a .noise estimate (nV/rtHz) | at most 60 | 43.8 | 53.7 | 37.3 |
-| The same at VIN 0.5 V with VPUMP at 1.98 V (nV/rtHz) | at most 60 | 43.7 | 53.5 | 37.3 |
-| Trim range (mV) | at least 8 | 9.95 | 8.93 | 12.46 |
-| Bias and VPUMP start-up (us) | under 50 | 15.8 | 40.7 | 8.9 |
-| Power-on reset, supply at which the enable rises on a 1 ms ramp (V) | 0.75 to 1.05 | 0.891 | 0.936 | 0.875 |
-| Power-on reset, release after a 10 us ramp (us) | under 50 | 9.1 | 16.2 | 6.4 |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Residual offset, five mismatch samples (uV) | within +/-50 | -15.7 to -26.3 | +7.7 in sample 1, 0.56 to 8.9 mV in samples 2, 3 and 5, sample 4 unsettled | sample 1 stopped at 20 us | clean-clone .ci/run, trtol 1 |
+| Residual offset without mismatch, VIN 0.2, 0.35 and 0.5 V (uV) | within +/-50 | -6.1, -8.1, -4.5 | +7.2, +5.8, stopped | -7.5, -9.6, -11.6 | 18 wake-ups, trtol 7, schematic stage |
+| Wake-up to within 100 uV, refresh included (us) | under 1000 | 856.7 | 856.7 (sample 1) | 856.7 | same runs |
+| READY against the settled output (uV) | within +/-100 | -2.2 to -33.1 | 93.1 (sample 1) | not seen | clean-clone .ci/run |
+| VOUT excursion over the last ten periods (uV) | at most 100 | 166 to 188 | 149 (sample 1) | not seen | clean-clone .ci/run |
+| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.17 to 2.21 | 1.96 | 2.38 | same runs |
+| Supply current, active and powered down | under 20 uA and 100 nA | 10.9 uA, 73.2 nA with EN at 100 us | tt only | tt only | supply bench, schematic stage |
+| VIN's move for a 120 mV supply step (uV) | at most 50 | 59.9 | tt only | tt only | same run |
+| Input noise at 50 kHz, a .noise estimate (nV/rtHz) | at most 60 | 43.9 | 54.1 | 37.4 | noise bench |
+| Trim range (mV) | at least 8 | 10.6 | 10.6 | 10.9 | trim bench |
+| Trim drift margin at 70 C for a trim made at 0 C (steps) | at least 1 | 1.12 | 1.20 | 1.13 | trim bench |
+| Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset | at least 1 | 1.39 | 1.08 | 1.66 | null_noise bench |
+| Headroom release at VIN = 0.5 V (V) | at most 1.07 | 0.941 | 1.033 | 0.860 | headroom block bench |
+| Input current of the drawn stage at 70 C, VIN 0.2, 0.35, 0.5 V (pA) | under 5 (stretch 1) | 0.101, 0.030, 0.308 | 0.326, 0.215, 0.138 | 0.023, 0.138, 0.432 | null_stage sign-off, extracted |
 
-The first ss_cold mismatch sample stopped with 'timestep too small' at 448 us, so it gives no
-offset. The input-current runs at ff_hot and 0.2 and 0.35 V did not finish within their 35-minute
-time-out. Both rows are on the pending list. In the same CI run, the known-answer test of the iin
-bench passed. The main auxiliary pair's correction range, which the trim bench prints in the same CI
-run, is 1.35 mV at tt, 1.53 mV at ss_cold and 1.20 mV at ff_hot, at least three trim steps as the
-design review asks.
+The powered-down current above was read during the settling of the supply ramp, with EN at 100 us;
+the bench now raises EN at 200 us, where the earlier CI run read 38.4 nA. The rows not met, the
+wake-up kick (about 16 to 18 mV at tt before the refresh) and the parts not built are listed in
+signoff/pending, which `signoff run` prints. The whole-circuit runs take 8 to 10 CPU minutes a
+wake-up at tt and 14 at ff_hot, far over the budget; the pump costs about three quarters of that.
 
-The wake-up at tt takes the six trials from 247 us to 680 us after EN, with SENSE low until the
-first trial and HOLD released at the start of a phi2. READY rises at 680 us. VOUT moves by about
-490 uV at the phase edges (vout_ripple_uv), so the wake-up time is taken on the output averaged
-over each clock period. The wake-up moves VIN itself by 16.3 mV at tt (vin_shift_uv) before the
-bench refreshes the hold capacitor; after the refresh, VOUT lies 1.7 uV from the original reference.
+The known-answer test of the iin bench passed in the clean-clone run with reltol 1e-4 and trtol 1
+(75 project tests passed). The nulling stage's sign-off passed DRC with zero errors and LVS in the
+same run. The wake-up plot, doc/wakeup_tt.png, is still the first cut's and has not been redrawn.
 
-A 2.1 ms whole-circuit run takes about 13 CPU minutes at tt and 21 at ff_hot on this machine,
-against a budget of 6. The CI run used 718 CPU minutes in all. The pump's 98 kHz oscillator
-costs 80% of the run time. The attempts to cut it are in the design failures, under Benches, and
-the row is on the pending list. The input-current runs, with their tight tolerances, take 23 to
-over 35 minutes each on a loaded machine.
-
-The plot below is the nominal wake-up at tt from `make wakeup-plot` (offset -10.2 uV, settled
-713 us after EN). The spikes are the phase edges, and the steps between 0.33 and 0.68 ms are the
-trim trials.
-
-![VOUT - VIN during a wake-up at tt](doc/wakeup_tt.png)
-
-Rows that are not met, and parts of the specification that are not built, are listed in
-signoff/pending, which `signoff run` prints.
+![VOUT - VIN during a wake-up at tt, first cut](doc/wakeup_tt.png)
 
 ## Nulling stage layout
 
