@@ -83,7 +83,7 @@ seeds. No full sign-off of this state has been seen, so these are not signed off
 | Wake-up to within 100 uV, refresh included (us) | under 1000 | 856.7 | 856.7 (sample 1) | 856.7 | same runs |
 | READY against the settled output (uV) | within +/-100 | -2.2 to -33.1 | 93.1 (sample 1) | not seen | clean-clone .ci/run |
 | VOUT excursion over the last ten periods (uV) | at most 100 | 166 to 188 | 149 (sample 1) | not seen | clean-clone .ci/run |
-| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.17 to 2.21 | 1.96 | 2.38 | same runs |
+| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.17 to 2.21 | 1.96 | 2.38 | clean-clone .ci/run, ff_hot from the 18 wake-ups |
 | Supply current, active and powered down | under 20 uA and 100 nA | 10.9 uA, 73.2 nA with EN at 100 us | tt only | tt only | supply bench, schematic stage |
 | VIN's move for a 120 mV supply step (uV) | at most 50 | 59.9 | tt only | tt only | same run |
 | Input noise at 50 kHz, a .noise estimate (nV/rtHz) | at most 60 | 43.9 | 54.1 | 37.4 | noise bench |
