@@ -93,6 +93,12 @@ seeds. No full sign-off of this state has been seen, so these are not signed off
 | Headroom release at VIN = 0.5 V (V) | at most 1.07 | 0.941 | 1.033 | 0.860 | headroom block bench |
 | Input current of the drawn stage at 70 C, VIN 0.2, 0.35, 0.5 V (pA) | under 5 (stretch 1) | 0.101, 0.030, 0.308 | 0.326, 0.215, 0.138 | 0.023, 0.138, 0.432 | null_stage sign-off, extracted |
 
+A last `signoff sim signoff/azbuf.toml wakeup --samples 0` at the three corners, with trtol 7,
+the sampled VIN and the extracted stage, met the offset at tt (-17.5 uV) and ff_hot (-9.6 uV), but
+the nominal ss_cold wake-up did not settle within 1.7 ms, the ss_cold run at VIN = 0.5 V stopped at
+34 us, and tt at VIN = 0.5 V read -131.8 uV. The wake-up at ss_cold is therefore broken in this
+state, and every row that it feeds is on the pending list.
+
 The powered-down current above was read during the settling of the supply ramp, with EN at 100 us;
 the bench now raises EN at 200 us, where the earlier CI run read 38.4 nA. The rows not met, the
 wake-up kick (about 16 to 18 mV at tt before the refresh) and the parts not built are listed in
