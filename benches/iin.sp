@@ -4,12 +4,16 @@ azbuf input current from the hold capacitor droop
 * Ramp the supply from zero, so the operating point is the unpowered circuit
 VDD vdd 0 pwl(0 0 10u {vdd})
 
-* Clock and enable through a source resistance
+* Clock and enable through a source resistance, with 1 pF of pin and wire load on each, so
+* their edges take about 2 ns. Bare, these nodes had only the 1 fF shunt and the gates, and an
+* ss_cold mismatch run stopped at a CLK edge with a too-small time step.
 * A static kit buffer on EN stopped the simulator with a too-small time step at its inner node.
 VCLKSRC clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 RCLK clk_src clk 1k
+CCLK clk 0 1p
 VENSRC en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vdd})
 REN en_src en 1k
+CEN en 0 1p
 
 * Sampled reference on the bench hold capacitor
 CHOLD vin 0 10p
@@ -43,6 +47,10 @@ XDUT vdd 0 en clk vin vout ready azbuf
 * 1 fF on every node, a lower bound on its wire capacitance. The bare inner nodes of kit
 * standard cells, driven through a source resistance, stopped ngspice with a too-small time step.
 .option cshunt=1e-15
+* 1e15 Ohm from every node to ground: 0.5 fA from the hold capacitor at VIN = 0.5 V, 0.05% of the 1 pA stretch
+* target. Without it, three ss_cold runs with the extracted nulling stage stopped with a too-small
+* time step just after a CLK edge (134, 667 and 868 us); with it the same decks ran on.
+.option rshunt=1e15
 
 .control
 set num_threads=1

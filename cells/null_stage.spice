@@ -50,9 +50,17 @@ XMFB1 fbot fout vloc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * A direct switch to VOUT dumped about 10 fC on the output at every PH1 rise.
 * 1 pF: the 10 fC a period dips vloc by about 10 mV
 XCL vloc VSS cap_cmim w=25.8u l=25.8u
-* 0.6/3 um hv NMOS at the replica's Vgs: about 30 MOhm, so vloc refills over about 30 us. At 0.3/6 um
-* vloc lay 42 mV below VOUT at ff_hot and 0.5 V, which took VBOOT down with it.
-XMRL vloc vboot VOUT VSS sg13_hv_nmos w=0.6u l=3u ng=1
+* 4/0.45 um hv NMOS at the replica's Vgs, which lies below the hv threshold at ss_cold. At 0.6/3 um the
+* refill fell short of the 10 fC a period there: vloc sank by 10 to 17 mV a period after HOLD fell, and the
+* offset drifted by 12 to 60 uV a period. At 4/0.45 um vloc sits 4 mV below VOUT at ss_cold and VIN = 0.35 V
+* (wake-up run with the extracted stage), with the same VOUT ripple; an lv NMOS of 0.3/3 um passed the
+* kick to VOUT and tripled the ripple. At 0.3/6 um vloc lay 42 mV below VOUT at ff_hot and 0.5 V.
+XMRL vloc vboot VOUT VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* 0.3/0.13 um lv NMOS, gate on HOLD: ties vloc to VOUT through the wake-up. XMRL alone sits at the
+* replica's Vgs, below the hv threshold at ss_cold, and took over 400 us to lift vloc; VBOOT lagged, S3
+* stayed near off, and the first two trials decided on a stale input (ss_cold runs trimmed to 48).
+* Open in operation, so the refill still goes through XMRL. Vgs is VDD - VOUT, at least 0.58 V.
+XMRS vloc HOLD VOUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * 1/0.13 um: Vgs is only VDD - VREP, down to about 0.4 V at ss
 XMFT0 ftop fgnd vrep VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * 1/0.13 um: bulk on VBOOT, which can lie above VDD

@@ -515,10 +515,11 @@ boot_switches = [
     Mos("XMFB0", "n", 0.3, 0.13, 1, "VSS fbot", "fgnd"),
     Mos("XMFB1", "n", 0.3, 0.13, 1, "vloc fbot", "fout"),
     Mos("XMFT0", "n", 1, 0.13, 1, "vrep ftop", "fgnd"),
+    Mos("XMRS", "n", 0.3, 0.13, 1, "VOUT vloc", "HOLD"),
 ]
 replica_diode = [
     Mos("XMREP", "hn", 2, 4, 1, "VSS vrep", "vrep"),
-    Mos("XMRL", "hn", 0.6, 3, 1, "VOUT vloc", "vboot"),
+    Mos("XMRL", "hn", 4, 0.45, 1, "VOUT vloc", "vboot"),
 ]
 logic_1 = [
     Std("XIPH1", "sg13g2_inv_1", "Y:ph1b:up A:PH1:down"),
@@ -560,7 +561,7 @@ rows = [
     Row("sinks", "n", 0, ("input_pair", 0.5), sinks, "VSS", centre=True),
     Row("replica", "p", -44, 3, replica, "VDD", region="left"),
     Row("boot_switches", "n", -44, ("replica boot_drivers", 0.5), boot_switches, "VSS", region="left"),
-    Row("replica_diode", "hn", -35, ("replica boot_drivers", 0.5), replica_diode, "VSS", region="left", share="boot_switches"),
+    Row("replica_diode", "hn", -32.5, ("replica boot_drivers", 0.5), replica_diode, "VSS", region="left", share="boot_switches"),
     Row("flying_top", "p", -44, ("boot_switches", 0.5), flying_top, "vboot", region="left"),
     Row("startup", "hp", -37, ("boot_switches", 0.5), startup, "VDD", region="left", share="flying_top"),
     Row("logic_1", "std", 17, 3, logic_1, gap=0, region="right"),
