@@ -14,6 +14,8 @@ OUT = ROOT / "build" / "trim-search"
 CORNER = "ss_cold"
 VIN = "0.5"
 CODE_COUNT = 63
+# The wake-up bench's defaults, given to every row so that the power-on rows fold into one run
+NOMINAL_WAKEUP = {"en_at": "20u", "en_rise": "5n", "vdd_rise": "10u", "tstop": "1.7m"}
 
 
 def figure(text, bench, name):
@@ -39,7 +41,8 @@ def run_case(sign):
     copy.mkdir(parents=True)
     for folder in ("cells", "benches", "signoff", "rtl"):
         shutil.copytree(ROOT / folder, copy / folder)
-    shutil.copytree(ROOT / "build" / "rtl", copy / "build" / "rtl")
+    for folder in ("rtl", "gds"):
+        shutil.copytree(ROOT / "build" / folder, copy / "build" / folder)
     patch = ROOT / "tests" / "cases" / f"main_offset_{sign}6mv.patch"
     print(f"trim search {sign}: patching a copy with {patch.name}", flush=True)
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
@@ -49,7 +52,8 @@ def run_case(sign):
         command = ["signoff", "sim", "signoff/azbuf.toml", bench, "--corner", CORNER, "--at", f"vin={VIN}",
                    "-j", "1", "--out", f"build/{bench}"]
         if bench == "wakeup":
-            command[5:5] = ["--samples", "0"]
+            # One nominal wake-up: the bench's own EN and supply timing for every row at this corner
+            command += ["--samples", "0"] + [f"--at={name}={value}" for name, value in NOMINAL_WAKEUP.items()]
         print(f"trim search {sign}: running {' '.join(command)}", flush=True)
         result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
         print(result.stdout[-1500:], flush=True)

@@ -6,7 +6,12 @@ XIPH1 ph1b PH1 VDD VSS sg13g2_inv_1
 XIPH2 ph2b PH2 VDD VSS sg13g2_inv_1
 XISEN senseb SENSE VDD VSS sg13g2_inv_1
 XIHLD holdb HOLD VDD VSS sg13g2_inv_1
-XIEN enb EN VDD VSS sg13g2_inv_1
+* Clamp C_N to VREF_AUX while EN is low and in phi1 of every period before the trials. Clamped only
+* while EN was low, C_N began near 0 V, because VREF_AUX rises with the bias after EN; the 50 nA OTA
+* then took about four periods to slew it to VREF_AUX at ss_cold, and the first trial decided with the
+* stage far from nulled. Reset in phi1, C_N starts each phi2 within a few mV of its nulled value.
+XNC1 ncl PH1 senseb VDD VSS sg13g2_nand2_1
+XNC2 cnclamp EN ncl VDD VSS sg13g2_nand2_1
 XNS1 s1reqb PH1 SENSE VDD VSS sg13g2_nand2_1
 XNS3 s3reqb PH2 senseb VDD VSS sg13g2_nor2_1
 * Cross-couple the S1 and S3 enables, so that they break before make even when SENSE moves inside a phase
@@ -194,7 +199,7 @@ XMSR NOUT swr VREF_AUX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * 0.15/0.13 um: minimum switch, off leak about 1 pA at ff_hot
 XMCM VCM HOLD VREF_AUX VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * 0.15/0.13 um: as XMCM
-XMCN vcn enb VREF_AUX VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMCN vcn cnclamp VREF_AUX VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * Hold capacitors
 * 2 pF: tau = 150 * 2 pF / 13 uS = 23 us, 46 us with the phi1 duty, about 4 time constants in 200 us

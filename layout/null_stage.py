@@ -492,7 +492,7 @@ output_switches = [
     Mos("XMSC_XMSR", "n", 0.6, 0.13, 2, "onull NOUT VREF_AUX", "swc swr", down="onull NOUT VREF_AUX", split=True),
     Mos("XMSN", "n", 0.3, 0.13, 1, "onull vcn", "PH2", down="onull", gate_side="left"),
     Mos("XMSND", "n", 0.15, 0.13, 1, "vcn vcn", "ph2b", gate_side="left"),
-    Mos("XMCN", "n", 0.15, 0.13, 1, "vcn VREF_AUX", "enb", down="VREF_AUX", gate_side="left"),
+    Mos("XMCN", "n", 0.15, 0.13, 1, "vcn VREF_AUX", "cnclamp", down="VREF_AUX", gate_side="left"),
 ]
 replica = [
     Mos("XMREPB", "p", 2, 4, 1, "VDD vrep", "PBIAS", down="vrep"),
@@ -526,7 +526,8 @@ logic_1 = [
     Std("XIPH2", "sg13g2_inv_1", "Y:ph2b:up A:PH2:down"),
     Std("XISEN", "sg13g2_inv_1", "Y:senseb:up A:SENSE:down"),
     Std("XIHLD", "sg13g2_inv_1", "Y:holdb:up A:HOLD:down"),
-    Std("XIEN", "sg13g2_inv_1", "Y:enb:up A:EN:down"),
+    Std("XNC1", "sg13g2_nand2_1", "Y:ncl:up A:PH1:down B:senseb:down"),
+    Std("XNC2", "sg13g2_nand2_1", "Y:cnclamp:up A:EN:down B:ncl:down"),
     Std("XNS1", "sg13g2_nand2_1", "Y:s1reqb:up A:PH1:down B:SENSE:down"),
     Std("XNS3", "sg13g2_nor2_1", "Y:s3reqb:up A:PH2:down B:senseb:down"),
     Std("XAM", "sg13g2_and2_1", "X:swm:up A:PH1:down B:holdb:up"),
@@ -582,7 +583,7 @@ caps = [
     CapArray("XCN", 40.8, 40.8, 4, -22.8, ("output_switches", 1.0), "vcn", "VSS", (40.0, None)),
     Cap("XCF", 14, 14, -61.4, -0.9, "ftop", "fbot", ("right", 11.5), (-48.0, 7.0), regions=("left", "left")),
     Cap("XCR", 8.2, 8.2, -61.4, 18.0, "vboot", "VSS", ("right", 22.0), (-55.0, 26.0), regions=("left", "centre")),
-    Cap("XCL", 25.8, 25.8, 38.6, -0.9, "vloc", "VSS", ("left", 12.0), (50.0, 0.0), regions=("right", "right")),
+    Cap("XCL", 25.8, 25.8, 41.1, -0.9, "vloc", "VSS", ("left", 12.0), (50.0, 0.0), regions=("right", "right")),
 ]
 
 rows_by_name = {row.name: row for row in rows}

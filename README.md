@@ -114,7 +114,7 @@ same run. The wake-up plot, doc/wakeup_tt.png, is still the first cut's and has 
 ## Nulling stage layout
 
 The nulling stage is drawn by layout/null_stage.py from the kit's device cells and standard cells,
-127.6 um by 187.3 um (23,897 um2). The preamp pair is one 32-finger ABBA array, the OTA pair a
+130.1 um by 187.3 um (24,365 um2). The preamp pair is one 32-finger ABBA array, the OTA pair a
 4-finger ABBA device and the loads cross-quads. S1 and S3 share one drain on the input node, with
 their gate lines and drivers mirrored, and the C_M and C_N switches are mirrored about their shared
 comparator switches. C_N (10 pF) is four MIM units, because one unit may not exceed the kit's
