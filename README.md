@@ -120,7 +120,7 @@ their gate lines and drivers mirrored, and the C_M and C_N switches are mirrored
 comparator switches. C_N (10 pF) is four MIM units, because one unit may not exceed the kit's
 largest MIM, so C_M (2 pF) sits beside the C_N array rather than against it. `signoff run
 signoff/null_stage.toml` checks it with the kit's KLayout DRC, Magic and netgen LVS, extracts its
-capacitance (917.5 fF of wiring) and runs its input-current row on the extracted netlist. In every
+capacitance (946.1 fF of wiring) and runs its input-current row on the extracted netlist. In every
 whole-circuit bench the stage is simulated extracted.
 
 ![The nulling stage](doc/null_stage_layout.png)
