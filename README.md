@@ -70,46 +70,51 @@ a unit at tt, 63 nA at ss_cold and 184 nA at ff_hot.
 
 ## Results
 
-The figures below come from `signoff sim` runs of single benches and from a clean-clone run of
-.ci/run that was stopped after 52 minutes, before its verdict. Every whole-circuit figure is from
-the schematic of every block but null_stage, which is simulated extracted from its layout; the
-block-bench figures are schematic unless the row says extracted. Mismatch rows use signoff's fixed
-seeds. No full sign-off of this state has been seen, so these are not signed off.
+Every figure below comes from one clean-clone run of .ci/run on commit 3806fc3 (empty HOME, 8
+cores), whose sign-off ended SIGNOFF OPEN: everything that failed is on the pending list, so the
+buffer is not signed off. Whole-circuit figures are from the schematic of every block but
+null_stage, which is simulated extracted from its layout; block-bench figures are schematic unless
+the row says extracted. Mismatch rows use signoff's fixed seeds.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| Residual offset, five mismatch samples (uV) | within +/-50 | -15.7 to -26.3 | +7.7 in sample 1, 0.56 to 8.9 mV in samples 2, 3 and 5, sample 4 unsettled | sample 1 stopped at 20 us | clean-clone .ci/run, trtol 1 |
-| Residual offset without mismatch, VIN 0.2, 0.35 and 0.5 V (uV) | within +/-50 | -6.1, -8.1, -4.5 | +7.2, +5.8, stopped | -7.5, -9.6, -11.6 | 18 wake-ups, trtol 7, schematic stage |
-| Wake-up to within 100 uV, refresh included (us) | under 1000 | 856.7 | 856.7 (sample 1) | 856.7 | same runs |
-| READY against the settled output (uV) | within +/-100 | -2.2 to -33.1 | 93.1 (sample 1) | not seen | clean-clone .ci/run |
-| VOUT excursion over the last ten periods (uV) | at most 100 | 166 to 188 | 149 (sample 1) | not seen | clean-clone .ci/run |
-| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.17 to 2.21 | 1.96 | 2.38 | clean-clone .ci/run, ff_hot from the 18 wake-ups |
-| Supply current, active and powered down | under 20 uA and 100 nA | 10.9 uA, 73.2 nA with EN at 100 us | tt only | tt only | supply bench, schematic stage |
-| VIN's move for a 120 mV supply step (uV) | at most 50 | 59.9 | tt only | tt only | same run |
-| Input noise at 50 kHz, a .noise estimate (nV/rtHz) | at most 60 | 43.9 | 54.1 | 37.4 | noise bench |
-| Trim range (mV) | at least 8 | 10.6 | 10.6 | 10.9 | trim bench |
-| Trim drift margin at 70 C for a trim made at 0 C (steps) | at least 1 | 1.12 | 1.20 | 1.13 | trim bench |
-| Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset | at least 1 | 1.39 | 1.08 | 1.66 | null_noise bench |
-| Headroom release at VIN = 0.5 V (V) | at most 1.07 | 0.941 | 1.033 | 0.860 | headroom block bench |
-| Input current of the drawn stage at 70 C, VIN 0.2, 0.35, 0.5 V (pA) | under 5 (stretch 1) | 0.101, 0.030, 0.308 | 0.326, 0.215, 0.138 | 0.023, 0.138, 0.432 | null_stage sign-off, extracted |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Residual offset, five mismatch samples (uV) | within +/-50 | -15.8 to -21.1, sample 2 stopped | -24.1 to -30.3, sample 5 stopped | -8.0 to -11.9, sample 3 stopped |
+| Residual offset at VIN 0.2 and 0.5 V (uV) | within +/-50 | -13.8, -12.8 | -40.5, -32.5 | -6.2, -11.9 |
+| Residual offset at VIN 0.35 V, nominal (uV) | within +/-50 | -17.4 | stopped at 400.3 us | stopped at 866.8 us |
+| Offset after a wake-up with EN tied to the supply (uV) | within +/-50 | -17.4 | not a row | not a row |
+| Offset after a 1 ms supply ramp, VIN 0.5 V (uV) | within +/-50 | not a row | -32.3 | not a row |
+| Error after a full-range input step (uV) | within +/-50 | -20.6 | not a row | not a row |
+| Wake-up to within 100 uV, refresh included (us) | under 1000 | 856.7 | 856.7 to 990.0 over the runs with EN at 20 us | 856.7 |
+| VOUT against the original reference after the refresh (uV) | within +/-50 | -21.7 | -28.7 and -48.9 at VIN 0.2 and 0.5 V | -0.3 and -24.2 at VIN 0.2 and 0.5 V |
+| READY against the settled output (uV) | within +/-100 | -7.3 | -4.4 to -73.3 over the other runs | -0.8 to -2.5 |
+| VOUT excursion over the last ten periods (uV) | at most 100 | 183 | 171 to 256 | 234 to 437 |
+| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.19 | 1.96 to 2.00 | 2.36 to 2.39 |
+| Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA) | under 5 (stretch 1) | 0.023, 0.098, 0.238 | 0.009, 0.116, 0.259 | 0.111, 0.136, 0.335 |
+| Supply current, active and powered down | under 20 uA and 100 nA | 11.1 uA, 41.8 nA | tt only | tt only |
+| VIN's move for a 120 mV supply step (uV) | at most 50 | 915.8 | tt only | tt only |
+| Phase margin in phi1 and phi2, 20 pF (deg) | at least 50 | 75.2, 75.4 | 80.2, 80.4 | 67.8, 68.2 |
+| Input noise at 50 kHz, a .noise estimate (nV/rtHz) | at most 60 | 43.8 | 54.1 | 37.2 |
+| Bias and VPUMP start-up (us) | at most 50 | 15.9 | 40.7 | 9.1 |
+| Trim range (mV) | at least 8 | 10.6 | 10.6 | 10.9 |
+| Trim drift margin at 70 C for a trim made at 0 C (steps) | at least 1 | 1.12 | 1.20 | 1.13 |
+| Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset | at least 1 | 1.39 | 1.08 | 1.66 |
+| Headroom release at VIN = 0.5 V (V) | at most 1.07 | 0.941 | 1.033 | 0.860 |
+| Input current of the drawn stage alone at 70 C, VIN 0.2, 0.35, 0.5 V (pA), extracted | under 5 | 0.120, 0.032, 0.083 | 0.345, 0.279, 0.117 | 0.044, 0.066, 0.210 |
 
-A last `signoff sim signoff/azbuf.toml wakeup --samples 0` at the three corners, with trtol 7,
-the sampled VIN and the extracted stage, met the offset at tt (-17.5 uV) and ff_hot (-9.6 uV), but
-the nominal ss_cold wake-up did not settle within 1.7 ms, the ss_cold run at VIN = 0.5 V stopped at
-34 us, and tt at VIN = 0.5 V read -131.8 uV. The wake-up at ss_cold is therefore broken in this
-state, and every row that it feeds is on the pending list.
+Five of the 37 whole-circuit runs stopped with a too-small time step just after a CLK edge, so the
+offset, wake-up, refresh, headroom, READY and ripple rows give no value at some corners and stay
+open. The same run took 538.9 CPU minutes (81.8 minutes on 8 cores), against a budget of 200. The
+VOUT excursion misses its limit everywhere, and the supply-step row reads far more than the 59.9 uV
+of the previous state; both are on the pending list with what is known of their causes. The 75
+project tests passed in the same run, the nulling stage's DRC and LVS passed, and its sign-off ended
+SIGNOFF PASS.
 
-The powered-down current above was read during the settling of the supply ramp, with EN at 100 us;
-the bench now raises EN at 200 us, where the earlier CI run read 38.4 nA. The rows not met, the
-wake-up kick (about 16 to 18 mV at tt before the refresh) and the parts not built are listed in
-signoff/pending, which `signoff run` prints. The whole-circuit runs take 8 to 10 CPU minutes a
-wake-up at tt and 14 at ff_hot, far over the budget; the pump costs about three quarters of that.
+`make trim-search` (outside CI; ss_cold, VIN 0.5 V) wrote doc/trim_search.txt: with a series source
+of -6 mV at one main input gate the search ended at code 47 for an ideal of 47.75 (-31.1 uV), and
+with +6 mV at code 11 for an ideal of 12.53 (-33.8 uV), 1.5 steps off, which the auxiliary range
+still covers.
 
-The known-answer test of the iin bench passed in the clean-clone run with reltol 1e-4 and trtol 1
-(75 project tests passed). The nulling stage's sign-off passed DRC with zero errors and LVS in the
-same run. The wake-up plot, doc/wakeup_tt.png, is still the first cut's and has not been redrawn.
-
-![VOUT - VIN during a wake-up at tt, first cut](doc/wakeup_tt.png)
+![VOUT - VIN during the nominal wake-up at tt, from the clean-clone run](doc/wakeup_tt.png)
 
 ## Nulling stage layout
 
