@@ -61,14 +61,16 @@ wakeup-plot: all
 # Run the block benches and the wake-up at the crossings of the ranges, outside CI
 CROSSINGS := tests/cases/crossings.toml
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+# The wake-up bench's own EN and supply timing for every row, so the power-on rows fold into one run
+NOMINAL_WAKEUP := --at en_at=20u --at en_rise=5n --at vdd_rise=10u --at tstop=1.7m
 CROSSING_BLOCKS := blk_bias blk_por blk_pump blk_clkgen blk_main_amp blk_trim_dac blk_null_stage blk_comparator
 
 crossings: all
 	mkdir -p build
 	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings/blocks \
 		2>&1 | tee build/crossings.log
-	signoff sim $(CROSSINGS) wakeup --corner $(CROSSING_CORNERS) --samples 0 --at vin=0.2,0.5 -j 4 \
-		--out build/crossings/wakeup 2>&1 | tee -a build/crossings.log
+	signoff sim $(CROSSINGS) wakeup --corner $(CROSSING_CORNERS) --samples 0 --at vin=0.2,0.5 $(NOMINAL_WAKEUP) \
+		-j 4 --out build/crossings/wakeup 2>&1 | tee -a build/crossings.log
 	$(PYTHON) doc/record_runs.py build/crossings.log doc/crossings.txt "make crossings"
 
 # Wake-ups at ss_cold with a main offset of +6 and -6 mV, outside CI

@@ -114,6 +114,11 @@ of -6 mV at one main input gate the search ended at code 47 for an ideal of 47.7
 with +6 mV at code 11 for an ideal of 12.53 (-33.8 uV), 1.5 steps off, which the auxiliary range
 still covers.
 
+`make crossings` (outside CI) wrote doc/crossings.txt: the wake-ups at ss_cold, ff_hot with 1.08 V,
+ss with bcs passives and ff with wcs passives, at VIN 0.2 and 0.5 V, all finished with offsets of
+-6.6 to -40.5 uV, and VOUT moved by 172 to 384 uV over their last ten periods; the block benches
+ran at the same corners without a trial or decision error.
+
 ![VOUT - VIN during the nominal wake-up at tt, from the clean-clone run](doc/wakeup_tt.png)
 
 ## Nulling stage layout
