@@ -105,7 +105,7 @@ Five of the 37 whole-circuit runs stopped with a too-small time step just after 
 offset, wake-up, refresh, headroom, READY and ripple rows give no value at some corners and stay
 open. The same run took 538.9 CPU minutes (81.8 minutes on 8 cores), against a budget of 200. The
 VOUT excursion misses its limit everywhere, and the supply-step row reads far more than the 59.9 uV
-of the previous state; both are on the pending list with what is known of their causes. The 75
+that the schematic stage gave before this round's changes; both are on the pending list with what is known of their causes. The 75
 project tests passed in the same run, the nulling stage's DRC and LVS passed, and its sign-off ended
 SIGNOFF PASS.
 
