@@ -100,12 +100,15 @@ the row says extracted. Mismatch rows use signoff's fixed seeds.
 | Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset | at least 1 | 1.39 | 1.08 | 1.66 |
 | Headroom release at VIN = 0.5 V (V) | at most 1.07 | 0.941 | 1.033 | 0.860 |
 | Input current of the drawn stage alone at 70 C, VIN 0.2, 0.35, 0.5 V (pA), extracted | under 5 | 0.120, 0.032, 0.083 | 0.345, 0.279, 0.117 | 0.044, 0.066, 0.210 |
+| Sequencer outputs unknown after reset in Icarus, 52 samples of 10 bits | 0 | 0 (`signoff sim ... logic`, RTL) | not a row | not a row |
 
 Five of the 37 whole-circuit runs stopped with a too-small time step just after a CLK edge, so the
 offset, wake-up, refresh, headroom, READY and ripple rows give no value at some corners and stay
 open. The same run took 538.9 CPU minutes (81.8 minutes on 8 cores), against a budget of 200. The
-VOUT excursion misses its limit everywhere, and the supply-step row reads far more than the 59.9 uV
-that the schematic stage gave before this round's changes; both are on the pending list with what is known of their causes. The 75
+VOUT excursion misses its limit everywhere. The supply step reads 915.8 uV (1084.6 uV with the
+schematic stage, from `signoff sim ... supply --schematic`), because the step falls in phi1, when
+the preamp's gate, whose bulk is on VDD, shares its charge with the hold capacitor through S1. Both
+rows are on the pending list with what is known of their causes. The 75
 project tests passed in the same run, the nulling stage's DRC and LVS passed, and its sign-off ended
 SIGNOFF PASS.
 
@@ -188,8 +191,8 @@ python3 -m pip install numpy pytest gdstk && make test
 
 `make test` builds the gm/ID tables, the sequencer and the nulling stage's GDS from source, and runs
 the project's own tests in tests/ (the measurement scripts, the measurements inside the startup,
-noise, power-on reset, headroom and nulling-noise decks, the capacitor-area report, and the
-known-answer check of the input-current bench) at the same time as `signoff run` on
+noise, power-on reset, headroom and nulling-noise decks, the capacitor-area report, the sequencer's
+reset test, and the known-answer check of the input-current bench) at the same time as `signoff run` on
 signoff/azbuf.toml and signoff/null_stage.toml. It fails if any of them fails, and .ci/run prints
 the CPU time of the whole run at its end.
 
@@ -207,7 +210,7 @@ Two longer records run outside CI, and write their results into doc/:
 | cells/ | one subcircuit a block, and azbuf_core.spice and azbuf.spice, which connect them |
 | rtl/ | the wake-up sequencer azctl in SystemVerilog and its co-simulation shell |
 | layout/ | null_stage.py, the gdstk script that draws the nulling stage from the kit's cells |
-| benches/ | the ngspice decks of the sign-off, measure.py, which turns their waveforms into figures, and trim_search.py |
+| benches/ | the ngspice decks of the sign-off, measure.py, which turns their waveforms into figures, trim_search.py, and logic_reset.py with its testbench in logic/, the sequencer's reset test in Icarus |
 | benches/blocks/ | block benches, some of them sign-off rows |
 | gmid/ | gmid.py, which generates the gm/ID tables into build/gmid/ from the kit |
 | signoff/ | the two configurations, the locked limits and the pending list |
