@@ -32,6 +32,31 @@ Bias noise at the output
    5 MOhm rhigh and 1.9 pF cap_cmim filter on that gate brought the total
    from 53.3 to 48.6 nV/rtHz on the block bench.
 
+Pump ripple on VOUT through the tail
+   With 5 mV of input offset cancelled by DAC currents, the block bench
+   read 31 uV of VOUT per volt of VPUMP at DC and 92 uV/V at 50 kHz at tt,
+   because the pair's gm followed the tail current. An hv PMOS cascode was
+   added with its gate a diode and a resistor drop below VPUMP. With the
+   resistor between the mirror diode and its sink, the reading at 50 kHz
+   rose to 735 uV/V, since the resistor's capacitance to the substrate sat
+   on the mirror gate and returned 22 times over as tail current. The
+   resistor now has a branch of its own. At 100 nA and 2.5 MOhm, with an
+   ideal source in place of the mirror's sink, its delay still left 6.6
+   uV/V at 50 kHz, so that branch runs at two units with half the
+   resistance. The sink's output conductance and drain capacitance also
+   return through the mirror ratio, so the ratio is 11. A 2.7/8 um lv
+   NMOS sink under a 1/16 um hv NMOS cascode left the trim bench's drift
+   margin at -3.8, -2.4 and -0.9 steps at ss_cold, tt and ff_hot, against
+   at least 1. Two NBIAS units under that long cascode kept the margin, so
+   a sink that is not a copy of the NBIAS unit most likely loses the tail's
+   ratio to the DAC units over temperature. But at ss_cold the units sat
+   near the edge of saturation and the noise bench read 58.5 nV/rtHz at
+   VIN 0.5 V and VPUMP 1.75 V. The sink is now two NBIAS units under a 2/2
+   um hv NMOS: drift margin 1.19 to 1.27 steps, 54.7 nV/rtHz there, and
+   3.3 to 9.5 uV/V at DC and 4.8 to 18.3 uV/V at 50 kHz over tt, ss_cold
+   and ff_hot, five to nine times below the plain tail (block, trim, noise
+   and pm benches on the schematic, signoff sim).
+
 null_stage and comparator
 -------------------------
 
