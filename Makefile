@@ -40,6 +40,8 @@ test: all
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
 	signoff run $(LAYOUT_CONFIG) -j 1 > build/null_stage.log 2>&1 & layout=$$!; \
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); status=$$?; \
+	echo "== simulator time of each kind of run"; \
+	$(PYTHON) doc/run_times.py build/signoff/azbuf || echo "run times: no report"; \
 	wait $$layout; layout_status=$$?; \
 	wait $$unit; unit_status=$$?; \
 	echo "== sign-off of the drawn nulling stage"; cat build/null_stage.log; \

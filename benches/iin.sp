@@ -69,5 +69,8 @@ let hold = v(xdut.hold)
 let vboot = v(xdut.xcore.xnull.vboot)
 let g1 = v(xdut.xcore.xnull.g1)
 wrdata iin.txt vdd vin hold ready vboot g1
+
+* Log the simulator's own analysis time for the run-time report
+rusage time
 .endc
 .end

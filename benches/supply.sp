@@ -49,5 +49,8 @@ tran 1u 1.7m
 let idd = -i(VDD)
 let hold = v(xdut.hold)
 wrdata supply.txt vdd en idd hold vin
+
+* Log the simulator's own analysis time for the run-time report
+rusage time
 .endc
 .end

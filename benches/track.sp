@@ -51,5 +51,8 @@ tran 1u 2.06m
 * Hand the waveforms to the measurement script
 let hold = v(xdut.hold)
 wrdata track.txt vdd vin vout hold
+
+* Log the simulator's own analysis time for the run-time report
+rusage time
 .endc
 .end

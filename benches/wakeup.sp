@@ -73,5 +73,8 @@ let trim3 = v(xdut.trim3)
 let trim4 = v(xdut.trim4)
 let trim5 = v(xdut.trim5)
 wrdata wakeup.txt vdd en vin vout sense hold ready ref vpump trim0 trim1 trim2 trim3 trim4 trim5
+
+* Log the simulator's own analysis time for the run-time report
+rusage time
 .endc
 .end

@@ -205,6 +205,24 @@ Smaller pump capacitors and weaker plate drivers
    to start at ss_cold. Plate drivers of 0.6/1 and 0.15/1 um took about
    66 us. The pump keeps 80 pF, 36 pF and drivers of 2.4/1 and 0.6/1 um.
 
+Pump regulated to the load
+   The ring's frequency follows the bias, so it spreads from 57 to 185 kHz
+   over the corners, far faster at tt and ff_hot than the load needs, and
+   the points of a whole-circuit run follow it. A version fed current from
+   VPUMP through 0.5 MOhm of rhigh and an hv PMOS with its gate on VDD into
+   the ring's bias node, so the ring slowed once VPUMP passed VDD plus an hv
+   threshold, with 65 pF flying capacitors and a 65 pF reservoir. On the
+   block bench it ran at 46.5, 37.0 and 77.0 kHz at tt, ss_cold and ff_hot,
+   12.7k, 9.3k and 18.5k time points per ms against 24k, 14k and 45k, with
+   VPUMP at 2.08, 1.90 and 2.28 V. A latch-free relaxation oscillator in
+   place of the ring took 215 points a cycle and stopped on its block bench
+   at 271 us. The regulated pump was not kept. Its ripple of 164 to 224 mV,
+   about 10% of VPUMP, never stays inside the start-up bench's 5% band, so
+   bias_startup read 267 to 290 us against 50, and one of three tt wake-ups
+   with it stopped with a too-small time step at 1.245 ms, as the ring edge
+   passed the first squaring stage. A whole tt wake-up wrote about 20k rows
+   a ms against 30k, so it would have saved about a third of a run.
+
 Own-device phase outputs in the clock generator
    Phase outputs of own devices with about 6 ns edges cut a tt wake-up to
    467 CPU-s, but one tt run then stopped at a PH1 rising edge. The kit
