@@ -275,6 +275,30 @@ First DRC pass
    and M1.d, M4.d and TM1.a elsewhere. The script spaces the rows and
    widens those shapes.
 
+VOUT glitch from the stage's wiring
+   With the extracted stage, VOUT moved by 183 to 189 uV at tt over the
+   last ten periods against about 43 uV with the schematic stage, as spikes
+   at the phase edges. The extraction coupled VOUT's wires to fgnd (2.6 fF,
+   a full swing at each PH1 edge), vboot (6.1 fF), PH2 (0.9 fF), s3enb and
+   g3, about 3.9 fC at a PH1 edge and 2.8 fC at a PH2 edge on the 20 pF
+   load. The script now lays VSS wires beside every VOUT bar and spine on
+   the same metal, and XMRS is turned so that vloc lies between VOUT and
+   the fgnd gate line. That leaves 0.25 and 0.36 fC, mostly where VOUT's M5
+   spine crosses the s3enb and g3 bars. A tt wake-up then read 84.1 uV, but
+   ff_hot still read 224.5 uV as a spike just after the rising CLK edge,
+   which the wiring no longer explains.
+
+Input-current bench of the drawn stage stopping at ff_hot
+   With the VOUT shields in place, the drawn stage's input-current bench
+   stopped with a too-small time step at ff_hot, 70 C and VIN = 0.35 V, at
+   1.0001 ms, with trouble at node pbias. The bench fed PBIAS and NBIAS
+   from ideal currents into single diodes loaded by the stage's own gates
+   only. It now also carries the load of the macro's other blocks, 1 pF on
+   PBIAS (about 170 um2 of lv PMOS gate in the trim DAC, the bias and the
+   main amplifier) and 0.2 pF on NBIAS, and all nine runs finished (largest
+   reading 0.411 pA). Whether the load removes a cause or only moves the
+   stop is not known.
+
 Extracted stage at reltol 1e-5
    The input-current bench of the drawn stage stopped with a too-small time
    step at a PH2 edge at reltol 1e-5, with or without cshunt. It runs at
@@ -518,8 +542,20 @@ Supply step that moves VIN by 915.8 uV
    follows the supply by about 0.9% (1.08 mV for 120 mV). A pair in its own
    n-well tied to its tail would remove the path through the bulk, but the
    tail's 37 mV move would then couple through the same gate, so the tail
-   source must stop following the supply as well. Neither is built or
-   simulated, and the row stays on the pending list.
+   source must stop following the supply as well.
+
+   A pair with its well on its own tail lost its body effect and went into
+   triode at VIN = 0.2 V (gm_1 of 3.8 uS at ff_hot). A pair whose well sat
+   on vwell, a node held against VSS by an hv NMOS diode (0.3/12 um) fed
+   from two strings of PBIAS units, cut the step to 82.7 uV extracted and
+   113.7 uV on the schematic (supply bench, tt, step in phi1) and 30.8 uV
+   with the step in phi2. Most of the rest came from the bias current
+   falling with VDD, which moved vwell by 4.7 mV, and from the main
+   amplifier's tail. But the extracted vwell wiring picked up the logic
+   nets (swr 2.5 fF, vloc 5.4 fF), and the drawn stage's input current at
+   70 C rose to 0.84 to 2.71 pA from about 0.05 pA, a tt wake-up read
+   295 uV of VOUT ripple and 89.9 uV against the original reference. That
+   version was not kept, and the row stays on the pending list.
 
 A slower pump, and looser tolerances, against the stops
    A pump cycle costs 243 time points at tt on the pump's block bench, 70

@@ -127,13 +127,14 @@ ran at the same corners without a trial or decision error.
 ## Nulling stage layout
 
 The nulling stage is drawn by layout/null_stage.py from the kit's device cells and standard cells,
-130.1 um by 187.3 um (24,365 um2). The preamp pair is one 32-finger ABBA array, the OTA pair a
+130.1 um by 190.0 um (24,716 um2). The preamp pair is one 32-finger ABBA array, the OTA pair a
 4-finger ABBA device and the loads cross-quads. S1 and S3 share one drain on the input node, with
 their gate lines and drivers mirrored, and the C_M and C_N switches are mirrored about their shared
-comparator switches. C_N (10 pF) is four MIM units, because one unit may not exceed the kit's
+comparator switches. Every VOUT wire has VSS wires beside it on the same metal, so the logic edges couple
+at most about 0.4 fC onto the output. C_N (10 pF) is four MIM units, because one unit may not exceed the kit's
 largest MIM, so C_M (2 pF) sits beside the C_N array rather than against it. `signoff run
 signoff/null_stage.toml` checks it with the kit's KLayout DRC, Magic and netgen LVS, extracts its
-capacitance (946.1 fF of wiring) and runs its input-current row on the extracted netlist. In every
+capacitance (992.6 fF of wiring) and runs its input-current row on the extracted netlist. In every
 whole-circuit bench the stage is simulated extracted.
 
 ![The nulling stage](doc/null_stage_layout.png)
