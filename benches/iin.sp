@@ -42,10 +42,8 @@ XDUT vdd 0 en clk vin vout ready azbuf
 .include cells/azbuf.spice
 .model azctl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/azctl"]
 
-* Tighten abstol, because its default of 1 pA equals the stretch limit. The wake-up's tolerances
-* read a 2 pA bench sink as 1.99 pA more at tt and 70 C (0.10 and 2.09 pA), so the tighter vntol
-* of 1e-8 and abstol of 1e-15 used before, which doubled the run time, are not needed.
-.option method=gear abstol=1e-14 reltol=1e-4 vntol=1e-7
+* Tighten the tolerances, because the default abstol of 1 pA equals the stretch limit
+.option method=gear abstol=1e-15 reltol=1e-4 vntol=1e-8
 * 1 fF on every node, a lower bound on its wire capacitance. The bare inner nodes of kit
 * standard cells, driven through a source resistance, stopped ngspice with a too-small time step.
 .option cshunt=1e-15

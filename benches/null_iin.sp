@@ -16,10 +16,6 @@ IPB pbias 0 100n
 XMPB pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 INB vdd nbias 100n
 XMNB nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
-* Load the bias lines as the macro's other blocks do, about 170 um2 of lv PMOS gate on PBIAS (trim
-* DAC, bias and main amplifier) and a few NBIAS units
-CPBL pbias vdd 1p
-CNBL nbias 0 0.2p
 VCASP vcasp 0 {vdd-0.5}
 VCASN vcasn 0 0.45
 VREFS vrefs 0 0.30

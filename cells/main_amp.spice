@@ -3,35 +3,16 @@
 .subckt main_amp VDD VPUMP VSS INP INN AUXP AUXN X1 X2 OUT PBIAS NBIAS
 
 * Mirror NBIAS up to VPUMP
-* The sink's drain follows VPUMP, and its output conductance and drain capacitance both return as
-* tail current times the mirror ratio. A ratio of 11 keeps that small.
-* 2/4 um ng=2: two NBIAS units, 200 nA, so the tail keeps its ratio to the DAC units over temperature
-Xmref casn NBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2
-* 2/2 um hv: 0.1 uA/um (hv_nmos tt 27 C, l=2), leaves the units about 0.4 V at ss_cold
-Xmcas tbias VDD casn VSS sg13_hv_nmos w=2u l=2u
-* 4/2 um ng=2 hv: 53 nA/um, gm/ID 15 (hv_pmos tt 27 C, l=2, vgs 0.70), two units of the tail mirror
-Xmtdiode tbias tbias VPUMP VPUMP sg13_hv_pmos w=4u l=2u ng=2
-
-* Bias the tail cascode from VPUMP
-* The cascode gate sits one diode and one resistor drop below VPUMP, so it follows the pump ripple.
-* The resistor has a branch of its own because its capacitance to the substrate, on the mirror gate,
-* would return 11 times over as tail current at the ripple frequency.
-* 2/4 um ng=2: two NBIAS units, so that the resistor can be short
-Xmrefc casnc NBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2
-* 1/1 um hv: 0.2 uA/um (hv_nmos tt 27 C, l=1), small drain on the cascode gate
-Xmcasc tcas VDD casnc VSS sg13_hv_nmos w=1u l=1u
-* 4/2 um ng=2 hv: a copy of the mirror diode, so the drop starts from the tail's own gate voltage
-Xmcdiode tcdio tcdio VPUMP VPUMP sg13_hv_pmos w=4u l=2u ng=2
-* 0.5/193 um rhigh, 2 legs (b=1): 1.25 MOhm, 0.28 V at tt. NBIAS is a PTAT voltage over rhigh,
-* so the drop tracks at every corner. Twice the resistance let the gate lag the ripple at 50 kHz.
-Xrtcas tcdio tcas VSS rhigh w=0.5u l=193u b=1
+* 1/4 um: one NBIAS unit, 100 nA reference for the tail
+Xmref casn NBIAS VSS VSS sg13_lv_nmos w=1u l=4u
+* 1/1 um hv: 0.1 uA/um (hv_nmos tt 27 C, l=1, vgs 0.61), holds the lv drain near VDD - 0.6 V while VPUMP is high
+Xmcas tbias VDD casn VSS sg13_hv_nmos w=1u l=1u
+* 2/2 um hv: 55 nA/um, gm/ID 15 (hv_pmos tt 27 C, l=2, vgs 0.70), one unit of the tail mirror
+Xmtdiode tbias tbias VPUMP VPUMP sg13_hv_pmos w=2u l=2u
 
 * Source the tail from VPUMP
-* 44/2 um ng=22: 11 diode widths for 2.2 uA, needs about 0.15 V of headroom
-Xmtail tailc tbias VPUMP VPUMP sg13_hv_pmos w=44u l=2u ng=22
-* 8/1 um ng=2: 0.3 uA/um, gm/ID 12 (hv_pmos tt 27 C, l=1, vgs 0.75), narrow because its drain junction
-* carries the ripple into the tail. The well sits on the source, so there is no body effect.
-Xmtcas tail tcas tailc tailc sg13_hv_pmos w=8u l=1u ng=2
+* 44/2 um ng=22: 22 units for 2.4 uA at the same density, needs about 0.15 V of headroom
+Xmtail tail tbias VPUMP VPUMP sg13_hv_pmos w=44u l=2u ng=22
 
 * Sense the input, bulk to source
 * 100/1 um ng=10: 12 nA/um, gm/ID 23, 67 nV at 10 um (hv_pmos tt 27 C, l=1, vgs 0.575), so 21 nV per device at 100 um2

@@ -55,7 +55,11 @@ Pump ripple on VOUT through the tail
    um hv NMOS: drift margin 1.19 to 1.27 steps, 54.7 nV/rtHz there, and
    3.3 to 9.5 uV/V at DC and 4.8 to 18.3 uV/V at 50 kHz over tt, ss_cold
    and ff_hot, five to nine times below the plain tail (block, trim, noise
-   and pm benches on the schematic, signoff sim).
+   and pm benches on the schematic, signoff sim). The pm bench was run with
+   that tail only at VPUMP 1.75 V. In the clean-clone .ci/run of 42f5428
+   the pm bench at ff_hot with its default VPUMP found no unity crossing of
+   the loop gain, so both phase-margin rows gave no value there, and the
+   plain tail is back until that is understood.
 
 null_stage and comparator
 -------------------------
@@ -286,7 +290,12 @@ VOUT glitch from the stage's wiring
    the fgnd gate line. That leaves 0.25 and 0.36 fC, mostly where VOUT's M5
    spine crosses the s3enb and g3 bars. A tt wake-up then read 84.1 uV, but
    ff_hot still read 224.5 uV as a spike just after the rising CLK edge,
-   which the wiring no longer explains.
+   which the wiring no longer explains. In the clean-clone .ci/run of
+   42f5428 the shielded stage gave 41.9 to 214.3 uV over the three nominal
+   wake-ups, but the headroom block bench, which holds the extracted stage,
+   stopped with a too-small time step at ss_cold (147 us, node xpor.d), a
+   row that had passed, and four of the five ss_cold mismatch wake-ups
+   stopped. The shields were taken out again, with the bias loads below.
 
 Input-current bench of the drawn stage stopping at ff_hot
    With the VOUT shields in place, the drawn stage's input-current bench
@@ -297,7 +306,15 @@ Input-current bench of the drawn stage stopping at ff_hot
    PBIAS (about 170 um2 of lv PMOS gate in the trim DAC, the bias and the
    main amplifier) and 0.2 pF on NBIAS, and all nine runs finished (largest
    reading 0.411 pA). Whether the load removes a cause or only moves the
-   stop is not known.
+   stop is not known. The load went out with the shields.
+
+Input-current bench at the wake-up's tolerances
+   With vntol 1e-7 and abstol 1e-14 instead of 1e-8 and 1e-15, a 2 pA
+   bench sink read 1.99 pA more at tt and 70 C (0.10 and 2.09 pA), in 13
+   CPU minutes a run instead of about 25. In the clean-clone .ci/run of
+   42f5428 the tt run at VIN 0.35 V then stopped with a too-small time step
+   at 1.534 ms (node clk), and with it the known-answer test, so the bench
+   keeps the tighter tolerances.
 
 Extracted stage at reltol 1e-5
    The input-current bench of the drawn stage stopped with a too-small time

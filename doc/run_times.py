@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-CORNER = re.compile(r"^\* run at ([^,\s]+),")
+CORNER = re.compile(r"^\* run at ([^,]+, [^,]+, [^,]+)")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
@@ -25,7 +25,7 @@ def read_run(folder):
     times = ANALYSIS.findall(log.read_text(errors="replace")) if log.is_file() else []
     if len(times) > 1:
         raise RunTimeError(f"{log}: {len(times)} analysis times")
-    return match.group(1), float(times[0]) if times else None
+    return match.group(1).strip(), float(times[0]) if times else None
 
 
 def collect(root):

@@ -515,8 +515,7 @@ boot_switches = [
     Mos("XMFB0", "n", 0.3, 0.13, 1, "VSS fbot", "fgnd"),
     Mos("XMFB1", "n", 0.3, 0.13, 1, "vloc fbot", "fout"),
     Mos("XMFT0", "n", 1, 0.13, 1, "vrep ftop", "fgnd"),
-    # VOUT on the far strip, so that vloc screens it from the fgnd gate line of XMFT0
-    Mos("XMRS", "n", 0.3, 0.13, 1, "vloc VOUT", "HOLD"),
+    Mos("XMRS", "n", 0.3, 0.13, 1, "VOUT vloc", "HOLD"),
 ]
 replica_diode = [
     Mos("XMREP", "hn", 2, 4, 1, "VSS vrep", "vrep"),
@@ -589,12 +588,6 @@ caps = [
 
 rows_by_name = {row.name: row for row in rows}
 
-# Nets whose M4 bars and M5 spines run between grounded shields on the same metal. A femtofarad from
-# VOUT to a logic net that swings at a phase edge puts about 60 uV on the 20 pF load.
-SHIELDED = {"VOUT"}
-SHIELD_NET = "VSS"
-shield_columns = []     # (x, y0, y1) kept free of other spines
-
 PORTS = "VDD VSS VIN VOUT PH1 PH2 SENSE HOLD EN NOUT VCM PBIAS NBIAS VCASP VCASN VREF_AUX".split()
 UNUSED_PORTS = {"VCASP": (-30.0, 67.0), "VCASN": (-30.0, 65.0)}
 
@@ -623,19 +616,14 @@ def free_spine(net, region, keys, spines, bars):
     low, high = max(r[0] for r in ranges), min(r[1] for r in ranges)
     want = (low + high) / 2 if low <= high else sum(sum(r) for r in ranges) / (2 * len(ranges))
     y0, y1 = spine_reach(net, region, spines, bars)
-    guard = PITCH if net in SHIELDED else 0
     for step in range(600):
         x = snap(round((want + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)) / PITCH) * PITCH)
-        clear = all(sp[0] == net or abs(sp[2] - x) >= PITCH + guard + (0.5 if sp[4] is not None else 0)
-                    or not (a < y1 and y0 < b)
+        clear = all(sp[0] == net or abs(sp[2] - x) >= PITCH + (0.5 if sp[4] is not None else 0) or not (a < y1 and y0 < b)
                     for sp in spines for a, b in [spine_reach(sp[0], sp[1], spines, bars)])
-        clear = clear and all(abs(sx - x) >= PITCH + guard or not (a < y1 and y0 < b) for sx, a, b in shield_columns)
-        clear = clear and all(cap.bottom_net == net or not (cap.bbox[0] - 0.6 - guard < x < cap.bbox[2] + 0.6 + guard
+        clear = clear and all(cap.bottom_net == net or not (cap.bbox[0] - 0.6 < x < cap.bbox[2] + 0.6
                                                            and cap.bbox[1] - 0.6 < y1 and y0 < cap.bbox[3] + 0.6)
                               for cap in caps)
         if clear:
-            if guard:
-                shield_columns.extend((x + side * PITCH, y0, y1) for side in (-1, 1))
             return x
     raise SystemExit(f"no room for a spine of {net}")
 
@@ -645,7 +633,6 @@ def build():
     global top
     top = gdstk.Cell("null_stage")
     shapes.clear()
-    shield_columns.clear()
 
     # Place every row and capacitor
     print("placing devices", flush=True)
@@ -707,7 +694,6 @@ def build():
 
     # Give each bar an M4 slot above or below its row, shared by rows that stand side by side
     slot_of = {}
-    shield_bars = []     # (y, left, right)
     groups = {}
     for row in rows:
         groups.setdefault(row.share or row.name, []).append(row)
@@ -718,38 +704,21 @@ def build():
         for row in members:
             row.slots = {}
         for side in ("up", "down"):
-            keys = sorted((k for k in bars if k[0] in names and k[1] == side),
-                          key=lambda k: (k[2] not in SHIELDED, -len(bars[k])))
+            keys = sorted((k for k in bars if k[0] in names and k[1] == side), key=lambda k: -len(bars[k]))
             used = []
-
-            def taken(slot, left, right, shield=False):
-                return any(s == slot and left < b + 0.3 and a - 0.3 < right and not (shield and kind)
-                           for s, a, b, kind in used)
-
-            def slot_y(slot):
-                return snap(top_base + slot * PITCH if side == "up" else bottom_base - slot * PITCH)
             for key in keys:
                 xs = [p[0] for p in bars[key]] + [sp[2] for sp in spines if key in sp[3]]
                 left, right = min(xs) - 0.145, max(xs) + 0.145
                 if right - left < 0.75:
                     left, right = (left + right) / 2 - 0.375, (left + right) / 2 + 0.375
-                if key[2] in SHIELDED:
-                    outer = (left - PITCH, right + PITCH)
-                    slot = 1
-                    while taken(slot, *outer) or taken(slot - 1, *outer, True) or taken(slot + 1, *outer, True):
-                        slot += 1
-                    used.append((slot, *outer, None))
-                    for k in (slot - 1, slot + 1):
-                        used.append((k, *outer, "shield"))
-                        shield_bars.append((slot_y(k), *outer))
-                else:
-                    slot = 0
-                    while taken(slot, left, right):
-                        slot += 1
-                    used.append((slot, left, right, None))
-                slot_of[key] = (slot_y(slot), left, right)
+                slot = 0
+                while any(s == slot and left < b + 0.3 and a - 0.3 < right for s, a, b in used):
+                    slot += 1
+                used.append((slot, left, right))
+                y = top_base + slot * PITCH if side == "up" else bottom_base - slot * PITCH
+                slot_of[key] = (snap(y), left, right)
             for row in members:
-                row.slots[side] = 1 + max([u[0] for u in used], default=-1)
+                row.slots[side] = 1 + max([s for s, _, _ in used], default=-1)
         for row in members:
             row.top_base, row.bottom_base = top_base, bottom_base
             xs = [v[1] for k, v in slot_of.items() if k[0] == row.name] + [v[2] for k, v in slot_of.items() if k[0] == row.name]
@@ -781,42 +750,6 @@ def build():
             via(4, x, slot_of[k][0], net)
         box(METAL[5], x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145, net)
 
-    # Shield the quiet nets: grounded bars beside their bars, grounded spines beside their spines
-    shield_spines = []
-    for net, region, x, keys, anchor, *_ in spines:
-        if net not in SHIELDED or len(keys) < 2:
-            continue
-        ys = [slot_of[k][0] for k in keys]
-        for sx in (x - PITCH, x + PITCH):
-            shield_spines.append((snap(sx), min(ys) - PITCH - 0.145, max(ys) + PITCH + 0.145))
-    for y, left, right in shield_bars:
-        box(METAL[4], left, y - 0.1, right, y + 0.1, SHIELD_NET)
-    for x, y0, y1 in shield_spines:
-        box(METAL[5], x - 0.1, y0, x + 0.1, y1, SHIELD_NET)
-
-    # Join the shields to each other and to the ground wiring wherever they cross it
-    ground_bars = shield_bars + [v for k, v in slot_of.items() if k[2] == SHIELD_NET]
-    ground_spines = shield_spines + [
-        (x, min(ys) - 0.145, max(ys) + 0.145) for net, region, x, keys, anchor, *_ in spines if net == SHIELD_NET
-        for ys in [[slot_of[k][0] for k in keys] + ([anchor] if anchor is not None else [])] if len(ys) > 1]
-    crossings = [(i, j) for i, (x, y0, y1) in enumerate(ground_spines) for j, (y, left, right) in enumerate(ground_bars)
-                 if left + 0.145 <= x <= right - 0.145 and y0 + 0.145 <= y <= y1 - 0.145
-                 and (i < len(shield_spines) or j < len(shield_bars))]
-    for i, j in crossings:
-        via(4, ground_spines[i][0], ground_bars[j][0], SHIELD_NET)
-
-    # Check that every shield reaches the ground wiring
-    grounded = {("spine", i) for i in range(len(shield_spines), len(ground_spines))}
-    grounded |= {("bar", j) for j in range(len(shield_bars), len(ground_bars))}
-    for _ in crossings:
-        for i, j in crossings:
-            if {("spine", i), ("bar", j)} & grounded:
-                grounded |= {("spine", i), ("bar", j)}
-    shield_problems = [f"shield spine at {x} reaches no {SHIELD_NET}" for i, (x, _, _) in enumerate(shield_spines)
-                       if ("spine", i) not in grounded]
-    shield_problems += [f"shield bar at {y} reaches no {SHIELD_NET}" for j, (y, _, _) in enumerate(shield_bars)
-                        if ("bar", j) not in grounded]
-
     # Check that every net is one piece
     for net in nets:
         pieces = {k: k for k in bars if k[2] == net}
@@ -846,7 +779,7 @@ def build():
         box((METAL[4][0], PIN), x - 0.1, y - 0.1, x + 0.1, y + 0.1, net)
 
     # Check the wiring and the row bands
-    problems = shield_problems
+    problems = []
     for level in (2, 3, 4, 5):
         for a, b, x, y in touching(METAL[level], 0.21):
             problems.append(f"M{level}: {a} and {b} closer than 0.21 um at ({x}, {y})")

@@ -1,5 +1,6 @@
 Trim comparator testbench
 
+.param vdd=1.2
 .option method=gear reltol=1e-4
 
 * Supplies, the block on its own source

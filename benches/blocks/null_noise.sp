@@ -1,5 +1,5 @@
 Nulling stage sampled noise
-.param vin=0.2
+.param vdd=1.2 vin=0.2
 .option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-8
 
 * Supplies and bias stand-ins

@@ -1,5 +1,6 @@
 Nulling stage testbench
 
+.param vdd=1.2
 .param per=66.6667u half=33.3333u gap=0.2u
 .param vhold=0.35 chold=10p
 * Use reltol 1e-4, because 1e-5 stops the operating point. Without the small chgtol the droop of the

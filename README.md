@@ -112,6 +112,14 @@ rows are on the pending list with what is known of their causes. The 75
 project tests passed in the same run, the nulling stage's DRC and LVS passed, and its sign-off ended
 SIGNOFF PASS.
 
+A later clean-clone run of .ci/run on 42f5428 tried a cascoded main tail, VSS shields beside VOUT in
+the drawn stage and the input-current bench at the wake-up's tolerances. It read 41.9 to 214.3 uV of
+VOUT excursion over the nominal wake-ups, but the phase-margin rows gave no value at ff_hot, six runs
+stopped with a too-small time step (one of them a block bench that had passed) and it took 600.8 CPU
+minutes, so those changes were taken out again and the figures above still stand. The design failures
+give the details. After the sign-off, `make test` prints the simulator's analysis time of each kind of
+run (doc/run_times.py).
+
 `make trim-search` (outside CI; ss_cold, VIN 0.5 V) wrote doc/trim_search.txt: with a series source
 of -6 mV at one main input gate the search ended at code 47 for an ideal of 47.75 (-31.1 uV), and
 with +6 mV at code 11 for an ideal of 12.53 (-33.8 uV), 1.5 steps off, which the auxiliary range
@@ -127,14 +135,13 @@ ran at the same corners without a trial or decision error.
 ## Nulling stage layout
 
 The nulling stage is drawn by layout/null_stage.py from the kit's device cells and standard cells,
-130.1 um by 190.0 um (24,716 um2). The preamp pair is one 32-finger ABBA array, the OTA pair a
+130.1 um by 187.3 um (24,365 um2). The preamp pair is one 32-finger ABBA array, the OTA pair a
 4-finger ABBA device and the loads cross-quads. S1 and S3 share one drain on the input node, with
 their gate lines and drivers mirrored, and the C_M and C_N switches are mirrored about their shared
-comparator switches. Every VOUT wire has VSS wires beside it on the same metal, so the logic edges couple
-at most about 0.4 fC onto the output. C_N (10 pF) is four MIM units, because one unit may not exceed the kit's
+comparator switches. C_N (10 pF) is four MIM units, because one unit may not exceed the kit's
 largest MIM, so C_M (2 pF) sits beside the C_N array rather than against it. `signoff run
 signoff/null_stage.toml` checks it with the kit's KLayout DRC, Magic and netgen LVS, extracts its
-capacitance (992.6 fF of wiring) and runs its input-current row on the extracted netlist. In every
+capacitance (946.1 fF of wiring) and runs its input-current row on the extracted netlist. In every
 whole-circuit bench the stage is simulated extracted.
 
 ![The nulling stage](doc/null_stage_layout.png)
