@@ -39,19 +39,19 @@ Pump ripple on VOUT through the tail
    added with its gate a diode and a resistor drop below VPUMP. With the
    resistor between the mirror diode and its sink, the reading at 50 kHz
    rose to 735 uV/V, since the resistor's capacitance to the substrate sat
-   on the mirror gate and returned 22 times over as tail current. The
-   resistor now has a branch of its own. At 100 nA and 2.5 MOhm, with an
+   on the mirror gate and returned 22 times over as tail current, so the
+   resistor was given a branch of its own. At 100 nA and 2.5 MOhm, with an
    ideal source in place of the mirror's sink, its delay still left 6.6
-   uV/V at 50 kHz, so that branch runs at two units with half the
+   uV/V at 50 kHz, so that branch was run at two units with half the
    resistance. The sink's output conductance and drain capacitance also
-   return through the mirror ratio, so the ratio is 11. A 2.7/8 um lv
+   return through the mirror ratio, so the ratio was raised to 11. A 2.7/8 um lv
    NMOS sink under a 1/16 um hv NMOS cascode left the trim bench's drift
    margin at -3.8, -2.4 and -0.9 steps at ss_cold, tt and ff_hot, against
    at least 1. Two NBIAS units under that long cascode kept the margin, so
    a sink that is not a copy of the NBIAS unit most likely loses the tail's
    ratio to the DAC units over temperature. But at ss_cold the units sat
    near the edge of saturation and the noise bench read 58.5 nV/rtHz at
-   VIN 0.5 V and VPUMP 1.75 V. The sink is now two NBIAS units under a 2/2
+   VIN 0.5 V and VPUMP 1.75 V. The last version had two NBIAS units under a 2/2
    um hv NMOS: drift margin 1.19 to 1.27 steps, 54.7 nV/rtHz there, and
    3.3 to 9.5 uV/V at DC and 4.8 to 18.3 uV/V at 50 kHz over tt, ss_cold
    and ff_hot, five to nine times below the plain tail (block, trim, noise
@@ -566,8 +566,8 @@ Supply step that moves VIN by 915.8 uV
    on vwell, a node held against VSS by an hv NMOS diode (0.3/12 um) fed
    from two strings of PBIAS units, cut the step to 82.7 uV extracted and
    113.7 uV on the schematic (supply bench, tt, step in phi1) and 30.8 uV
-   with the step in phi2. Most of the rest came from the bias current
-   falling with VDD, which moved vwell by 4.7 mV, and from the main
+   with the step in phi2. Saved nodes showed the rest following the bias
+   current, which falls with VDD and moved vwell by 4.7 mV, and the main
    amplifier's tail. But the extracted vwell wiring picked up the logic
    nets (swr 2.5 fF, vloc 5.4 fF), and the drawn stage's input current at
    70 C rose to 0.84 to 2.71 pA from about 0.05 pA, a tt wake-up read
