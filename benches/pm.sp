@@ -32,6 +32,11 @@ CLOAD vout 0 20p
 
 XDUT vdd 0 vpump nbias en clk vin vout fb sense hold strobe cmp t0 t1 t2 t3 t4 t5 azbuf_core
 
+* Hold C_M at its phase-1 level in phase 2. The hold node has no DC path of its own there, and a
+* level set by leakage cut the loop gain at ff_hot to 16 dB.
+VCMHOLD cmhold 0 0
+RCMHOLD xdut.vcm cmhold 1e15
+
 .include cells/azbuf_core.spice
 
 * Give the floating hold nodes a DC path, because the operating point failed at ss_cold without it
@@ -48,7 +53,15 @@ let loop = -v(vout)/v(fb)
 wrdata pm_phi1.txt loop
 
 * Phase 2: the nulling stage auto-zeroes itself
+op
+let vcm_phi1 = v(xdut.vcm)
+echo "vcm_phi1_v = $&vcm_phi1"
+alter VCMHOLD dc = $&vcm_phi1
+alter RCMHOLD = 1e8
 alter VCLK dc = 0
+op
+let vcm_phi2 = v(xdut.vcm)
+echo "vcm_phi2_v = $&vcm_phi2"
 ac dec 20 100 100meg
 let loop = -v(vout)/v(fb)
 wrdata pm_phi2.txt loop

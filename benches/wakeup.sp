@@ -1,5 +1,5 @@
 azbuf wake-up and residual offset
-.param vin=0.35 t_sample=15u en_at=20u en_rise=5n vdd_rise=10u tstop=1.7m period={1/15k}
+.param vin=0.35 chold=10p t_sample=15u en_at=20u en_rise=5n vdd_rise=10u tstop=1.7m period={1/15k}
 
 * Ramp the supply from zero, so the operating point is the unpowered circuit
 VDD vdd 0 pwl(0 0 {vdd_rise} {vdd})
@@ -17,7 +17,7 @@ REN en_src en 1k
 CEN en 0 1p
 
 * Sampled reference on the bench hold capacitor
-CHOLD vin 0 10p
+CHOLD vin 0 {chold}
 .ic v(vin)={vin}
 
 * Sample the reference onto the hold capacitor for the first 15 us, and refresh it for about 7 us

@@ -18,6 +18,11 @@ XMP3 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 * 2/4 um: 1:1 copy of the unit into the NMOS diode
 XMP4 NBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
+* decoupling
+* 36/36 um: 1.9 pF. Without it a CLK edge kicked NBIAS by 0.8 mV at ff_hot, 5% of every NBIAS
+* copy's current. With a second one on PBIAS, VPUMP took 62 us to start at ss_cold, so PBIAS has none.
+XCNB NBIAS VSS cap_cmim w=36u l=36u
+
 * start-up
 * S is held low through power-down, so the start device conducts as soon as EN rises
 * or the supply comes up. The bias copy then lifts S and the start path carries no current.

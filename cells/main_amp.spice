@@ -41,10 +41,21 @@ Xmaux2 X2 AUXN auxs2 auxs2 sg13_lv_pmos w=2u l=1u
 * The ratio sits at the low end of 100 to 200 because the correction range is the 0.15 V hold swing over that ratio.
 Xraux auxs1 auxs2 VSS rhigh w=0.5u l=240u b=7
 
-* Filter PBIAS for the output load
+* Copy the bias into a diode of its own for the output load
+* The filter below must charge 3.7 pF by about 0.4 V after EN. Fed from PBIAS, that charge drew up to
+* 86 nA from the bias diode at ss_cold, more than the whole bias current, and the bias fell back to
+* near zero for about 100 us after its start-up pulse.
+* 1/4 um, two in series: half an NBIAS unit. A single unit, with its drain near 0.65 V against the
+* diode's 0.27 V, gave the load 30% more current at tt.
+Xmlbn pbloc NBIAS lbs VSS sg13_lv_nmos w=1u l=4u
+Xmlbn2 lbs NBIAS VSS VSS sg13_lv_nmos w=1u l=4u
+* 1/4 um: half the PBIAS unit diode for the half-unit copy, so the load below keeps its 32 units
+Xmlbp pbloc pbloc VDD VDD sg13_lv_pmos w=1u l=4u
+
+* Filter the copy for the output load
 * The load multiplies the bias noise by 32, and the loop gain left at 50 kHz is only about 6, so the gate is low-passed near 9 kHz.
 * 0.5/211 um rhigh, 8 legs (b=7): 5 MOhm, no DC current flows in it
-Xrpbf PBIAS pbfilt VSS rhigh w=0.5u l=211u b=7
+Xrpbf pbloc pbfilt VSS rhigh w=0.5u l=211u b=7
 * 36/36 um: 1.9 pF to VDD, plus about 1.8 pF of load gate
 Xcpbf pbfilt VDD cap_cmim w=36u l=36u
 

@@ -21,8 +21,11 @@ XMNS BS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 XMNT PO T BS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 * 2.4 pF to VDD: T follows a supply ramp and is released only when the bias is up
 XCT VDD T cap_cmim w=40u l=40u
-* 0.5/4 um: half an NBIAS unit, ramps T down at about 50 nA (31 nA at ss_cold)
-XMNR T NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* 0.5/4 um, two in series: a quarter of an NBIAS unit, ramps T down at about 25 nA (16 nA at ss_cold).
+* The bias start-up pulse lifts NBIAS for a few microseconds, and a single half unit then took T
+* from VDD to 0.46 V before the boost had done its work, so VPUMP settled 49 us after EN at ss_cold.
+XMNR T NBIAS TR VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XMNR2 TR NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * 0.3/0.5 um: reset switch only
 XMPR T EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 

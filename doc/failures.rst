@@ -61,6 +61,16 @@ Pump ripple on VOUT through the tail
    the loop gain, so both phase-margin rows gave no value there, and the
    plain tail is back until that is understood.
 
+Phase margin of 122 degrees in phi2 at ff_hot
+   After the output load got its own bias copy and NBIAS its capacitor,
+   the pm bench read 122.4 degrees in phi2 at ff_hot with a loop gain of
+   only 16 dB at low frequency. Each of the two changes alone left 68 to 69
+   degrees. C_M has no DC path in phi2, so in the bench's operating point
+   its level came from leakage and the 1 TOhm node shunts, and the main
+   path lost most of its gain.
+   The bench now holds C_M at its phase-1 level through 100 MOhm in phi2
+   and reads 69.1 degrees there.
+
 null_stage and comparator
 -------------------------
 
@@ -162,9 +172,30 @@ Pump start-up too slow at ss_cold
    The hv NMOS switches of the doubler have body effect and bootstrap only
    over many cycles, so VPUMP took 52 to 134 us to settle in several
    versions. The NMOS switches are 16 um wide, and a start-up boost, timed by
-   a 2.4 pF capacitor and faded out by a half-unit sink, runs the ring up to
-   twice as fast for the first few tens of microseconds. VPUMP now settles in
-   40.4 us at ss_cold.
+   a 2.4 pF capacitor and faded out by a quarter-unit sink, runs the ring up
+   to twice as fast for the first few tens of microseconds.
+
+Bias falling back after its start-up pulse inside the macro
+   The start-up bench first loaded the bias with one NMOS mirror and the
+   pump with resistors, and read 40.7 us at ss_cold. With every block that
+   the bias feeds in place (signoff sim of the startup bench, ss_cold, VIN
+   0.5 V) it read 115.7 us from EN and 81.7 us after a supply ramp. The start
+   device lifted NBIAS to 0.44 V and SENSE rose 3 to 5 us after EN, but the
+   current then fell to about 1 nA and took about 100 us to climb back. The
+   cause was main_amp's output-load filter, 5.7 MOhm and 3.7 pF hung on
+   PBIAS. Its capacitor sits at VDD in power-down, and its charge current,
+   up to 86 nA, exceeded the 63 nA bias current at ss_cold. Shorting the
+   filter resistor in the same deck took the bias to its point 5 us after
+   EN. The filter is now fed from a half-unit copy with a diode of its own,
+   so PBIAS and NBIAS carry only gates. The bias then settled in 5.5 us,
+   but VPUMP took 49.1 us, because the start-up pulse had drained the
+   boost timer through its half-unit sink. Two half units in series made it
+   35.2 us. A CLK edge then kicked NBIAS by 0.8 mV at ff_hot, 5.4% of the
+   current, so the bias read 146.7 us there. 1.9 pF on NBIAS removed that.
+   The same capacitor on PBIAS as well left VPUMP at 62.0 us at ss_cold, so
+   PBIAS has none. A single NMOS unit as the filter's copy gave the output
+   load about 30% more current at tt, since its drain sits near 0.65 V, so the
+   copy is two half units in series into a half-width diode.
 
 Pump too costly to simulate
    At 264 kHz the pump took about 180 time points a cycle and about 90% of

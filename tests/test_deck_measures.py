@@ -22,40 +22,61 @@ def run_deck(tmp_path, name, sources, bench):
     return printed_figures(result.stdout)
 
 
-def startup_sources(en_vpump_end, ramp_vpump_end):
-    """Known waveforms on the startup bench's nets.
+def startup_sources(en, bias, vpump):
+    """Known waveforms on the startup bench's nets, each a PWL list of (microseconds, value)."""
+    def pwl(points, scale):
+        return " ".join(f"{time}u {value * scale:g}" for time, value in points)
+    return f"""VEN en 0 pwl(0 0 {pwl(en, 1)})
+VTN tnd 0 0
+ITN 0 tnd pwl(0 0 {pwl(bias, 1e-9)})
+VP vpump 0 pwl(0 0 {pwl(vpump, 1)})"""
 
-    EN rises at 10 us and the supply reaches 95% at 19.5 us. Each bias current ramps linearly to
-    100 nA, so it leaves the 5% band at 95% of its ramp. VPUMP after EN overshoots to 2.3 V halfway
-    through its ramp and falls back to 2.0 V, so it last leaves the band five sixths of the way.
-    """
-    return f"""VDD2 vdd2 0 pwl(0 0 10u 0 20u 1.2)
-VTN1 tnd1 0 0
-ITN1 0 tnd1 pwl(0 0 10u 0 30u 100n)
-VTN2 tnd2 0 0
-ITN2 0 tnd2 pwl(0 0 19.5u 0 29.5u 100n)
-VP1 vpump1 0 pwl(0 0 10u 0 {10 + en_vpump_end / 2}u 2.3 {10 + en_vpump_end}u 2.0)
-VP2 vpump2 0 pwl(0 0 19.5u 0 {19.5 + ramp_vpump_end}u 2.0)"""
+
+# EN edge at 20 us, and EN tied to a supply that reaches 95% at 19.5 us
+EN_EDGE = [(20, 0), (20.005, 1.2)]
+EN_RAMP = [(10, 0), (20, 1.2)]
+
+
+def overshoot(start, length):
+    """VPUMP rising to 2.3 V halfway through its start-up and falling back to 2.0 V, so it last
+    leaves the 5% band five sixths of the way."""
+    return [(start, 0), (start + length / 2, 2.3), (start + length, 2.0)]
 
 
 def test_startup_picks_the_vpump_overshoot_after_en(tmp_path):
-    figures = run_deck(tmp_path, "startup_en", startup_sources(30, 16), "startup.sp")
-    assert figures["en_bias_us"] == pytest.approx(19.0, abs=0.2)
-    assert figures["en_vpump_us"] == pytest.approx(25.0, abs=0.2)
-    assert figures["ramp_bias_us"] == pytest.approx(9.5, abs=0.2)
-    assert figures["ramp_vpump_us"] == pytest.approx(15.2, abs=0.2)
+    sources = startup_sources(EN_EDGE, [(20, 0), (40, 100)], overshoot(20, 30))
+    figures = run_deck(tmp_path, "startup_en", sources, "startup.sp")
+    assert figures["bias_us"] == pytest.approx(19.0, abs=0.2)
+    assert figures["vpump_us"] == pytest.approx(25.0, abs=0.2)
     assert figures["startup_us"] == pytest.approx(25.0, abs=0.2)
 
 
-def test_startup_picks_the_supply_ramp_when_it_is_worst(tmp_path):
-    figures = run_deck(tmp_path, "startup_ramp", startup_sources(12, 40), "startup.sp")
-    assert figures["en_vpump_us"] == pytest.approx(10.0, abs=0.2)
-    assert figures["ramp_vpump_us"] == pytest.approx(38.0, abs=0.2)
+def test_startup_picks_the_bias_when_it_is_worst(tmp_path):
+    sources = startup_sources(EN_EDGE, [(20, 0), (60, 100)], overshoot(20, 12))
+    figures = run_deck(tmp_path, "startup_bias", sources, "startup.sp")
+    assert figures["bias_us"] == pytest.approx(38.0, abs=0.2)
+    assert figures["vpump_us"] == pytest.approx(10.0, abs=0.2)
     assert figures["startup_us"] == pytest.approx(38.0, abs=0.2)
 
 
+def test_startup_counts_from_the_end_of_a_supply_ramp(tmp_path):
+    sources = startup_sources(EN_RAMP, [(10, 0), (30, 100)], overshoot(10, 48))
+    figures = run_deck(tmp_path, "startup_ramp", sources, "startup.sp")
+    assert figures["bias_us"] == pytest.approx(9.5, abs=0.2)
+    assert figures["vpump_us"] == pytest.approx(30.5, abs=0.2)
+    assert figures["startup_us"] == pytest.approx(30.5, abs=0.2)
+
+
+def test_startup_reads_zero_for_a_bias_settled_before_en(tmp_path):
+    sources = startup_sources(EN_EDGE, [(1, 0), (5, 100)], overshoot(20, 30))
+    figures = run_deck(tmp_path, "startup_early", sources, "startup.sp")
+    assert figures["bias_us"] == pytest.approx(0.0, abs=0.01)
+    assert figures["startup_us"] == pytest.approx(25.0, abs=0.2)
+
+
 def test_startup_without_a_net_prints_no_figure(tmp_path):
-    sources = "\n".join(line for line in startup_sources(30, 16).splitlines() if not line.startswith("VP2"))
+    sources = startup_sources(EN_EDGE, [(20, 0), (40, 100)], overshoot(20, 30))
+    sources = "\n".join(line for line in sources.splitlines() if not line.startswith("VP "))
     figures = run_deck(tmp_path, "startup_missing", sources, "startup.sp")
     assert "startup_us" not in figures
 

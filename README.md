@@ -32,12 +32,17 @@ main-path offset before the narrow stabilization loop takes over.
 | VSS | supply | ground |
 | EN | input | high to run; low powers the macro down and clears the sequencer |
 | CLK | input | 15 kHz auto-zero clock |
-| VIN | input | the sampled reference on its hold capacitor |
+| VIN | input | the sampled reference on its hold capacitor of at least 10 pF |
 | VOUT | output | the buffered reference; floats while EN is low |
 | READY | output | rises two and a half clock periods after the trim, once VOUT has settled; refresh the hold capacitor after it rises |
 
-Each wake-up moves the held reference by 16 to 18 mV, because the main input pair's source and
-well rise from ground with the tail, and their gate charge lands on the hold capacitor. Refresh the
+Each wake-up moves the held reference on a 10 pF hold capacitor by 16 to 18 mV at tt, and by
+14.5 mV (VIN 0.2 V) to 20.6 mV (VIN 0.5 V) at ss_cold in `signoff sim` wake-ups of the present
+design, because the main input pair's source and well rise from ground with the tail, and their
+gate charge lands on the hold capacitor. ff_hot was not run again on the present design. A smaller
+hold capacitor moves it further. At ss_cold with VIN at 0.5 V, 5 pF moved it by 41.3 mV, beyond the
+top of the input range, and the trim ended at code 30 against 28 with 10 pF (offset -25.8 uV).
+With 2 pF READY never rose. Every figure of this guide holds for 10 pF only. Refresh the
 hold capacitor from the reference after READY rises and before you use VOUT. The benches sample the
 reference onto the hold capacitor before EN and refresh it for about 7 us through 10 kOhm after
 READY. The sequencer starts its trials only when the supply leaves the nulling input enough
@@ -53,12 +58,12 @@ their final sizes come from the block benches.
 
 | Block | Function | Current at tt, 27 C (block bench) |
 |---|---|---|
-| bias | Beta multiplier on rhigh with start-up, power-down clamps, VREF_AUX near 0.30 V | 0.42 uA |
+| bias | Beta multiplier on rhigh with start-up and power-down clamps, 1.9 pF on NBIAS against the kicks of the phase edges, VREF_AUX near 0.30 V. Every block loads PBIAS and NBIAS with gates only | 0.42 uA |
 | por | Supply detector referenced to an lv NMOS's leakage, trip at 0.85 to 0.92 V, then a delay of 10 to 20 us | 6.9 nA |
 | headroom | Copy of one nulling-preamp tail finger and its input device on VOUT; holds the sequencer until the copy carries 80% of its current | 0.39 uA |
 | pump | Starved ring oscillator at 98 kHz, plate drivers of its own devices and a cross-coupled hv doubler on 2 x 80 pF, VPUMP about 2.27 V | 6.08 uA with a 2.59 uA load |
 | clkgen | Non-overlapping PH1 and PH2 with gaps of 199 ns, each phase delayed by an RC and a long-channel inverter, gated by EN | 0.05 uA |
-| main_amp | hv PMOS pair 100/1 um from VPUMP, lv NMOS mirror, Miller stage, degenerated lv auxiliary pair (alpha_m about 104 to 114) | 3.33 uA from VDD and 2.65 uA from VPUMP |
+| main_amp | hv PMOS pair 100/1 um from VPUMP, lv NMOS mirror, Miller stage whose load gate is low-passed from a bias copy of its own, degenerated lv auxiliary pair (alpha_m about 104 to 114) | 3.45 uA from VDD and 2.65 uA from VPUMP |
 | trim_dac | 6-bit binary PMOS sources steered between X1 and X2, offset-binary, fed from an rppd-degenerated replica of the bias unit so that the step barely follows temperature | 0.50 uA |
 | null_stage | hv PMOS preamp, degenerated own auxiliary pair, 50 nA OTA, S1 and S3 at a constant Vgs from a bootstrap fed by a local reservoir, NOUT reset in every trial, C_M of 2 pF and C_N of 10 pF | 0.65 uA |
 | comparator | StrongARM with 0.5 pF input capacitors and a NAND SR latch | dynamic |
@@ -72,9 +77,12 @@ a unit at tt, 63 nA at ss_cold and 184 nA at ff_hot.
 
 Every figure below comes from one clean-clone run of .ci/run on commit 3806fc3 (empty HOME, 8
 cores), whose sign-off ended SIGNOFF OPEN: everything that failed is on the pending list, so the
-buffer is not signed off. Whole-circuit figures are from the schematic of every block but
-null_stage, which is simulated extracted from its layout; block-bench figures are schematic unless
-the row says extracted. Mismatch rows use signoff's fixed seeds.
+buffer is not signed off. Since then the bias has a decoupling capacitor on NBIAS, the main
+amplifier's output load is fed from a bias copy of its own, and the pump's boost fades more slowly.
+The rows marked sim were run again on the present design with `signoff sim` at each corner, with
+the extracted nulling stage, and the other rows were not. Whole-circuit figures are from the
+schematic of every block but null_stage, which is simulated extracted from its layout; block-bench
+figures are schematic unless the row says extracted. Mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -90,17 +98,20 @@ the row says extracted. Mismatch rows use signoff's fixed seeds.
 | VOUT excursion over the last ten periods (uV) | at most 100 | 183 | 171 to 256 | 234 to 437 |
 | Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.19 | 1.96 to 2.00 | 2.36 to 2.39 |
 | Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA) | under 5 (stretch 1) | 0.023, 0.098, 0.238 | 0.009, 0.116, 0.259 | 0.111, 0.136, 0.335 |
-| Supply current, active and powered down | under 20 uA and 100 nA | 11.1 uA, 41.8 nA | tt only | tt only |
-| VIN's move for a 120 mV supply step (uV) | at most 50 | 915.8 | tt only | tt only |
-| Phase margin in phi1 and phi2, 20 pF (deg) | at least 50 | 75.2, 75.4 | 80.2, 80.4 | 67.8, 68.2 |
-| Input noise at 50 kHz, a .noise estimate (nV/rtHz) | at most 60 | 43.8 | 54.1 | 37.2 |
-| Bias and VPUMP start-up (us) | at most 50 | 15.9 | 40.7 | 9.1 |
+| Supply current, active and powered down, sim | under 20 uA and 100 nA | 11.3 uA, 42.3 nA | tt only | tt only |
+| VIN's move for a 120 mV supply step (uV), sim | at most 50 | 916.5 | tt only | tt only |
+| Phase margin in phi1 and phi2, 20 pF (deg), sim | at least 50 | 76.2, 76.2 | 80.0, 80.0 | 69.1, 69.1 |
+| Main-path input noise at 50 kHz in phi2, a .noise estimate (nV/rtHz), sim | at most 60 | 44.0 | 54.4 | 36.9 |
+| Bias and VPUMP start-up with every block that they feed, after the EN edge and after a 10 us supply ramp (us), sim | at most 50 | 14.6, 11.6 | 32.5, 33.6 | 8.0, 5.5 |
 | Trim range (mV) | at least 8 | 10.6 | 10.6 | 10.9 |
 | Trim drift margin at 70 C for a trim made at 0 C (steps) | at least 1 | 1.12 | 1.20 | 1.13 |
 | Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset | at least 1 | 1.39 | 1.08 | 1.66 |
 | Headroom release at VIN = 0.5 V (V) | at most 1.07 | 0.941 | 1.033 | 0.860 |
 | Input current of the drawn stage alone at 70 C, VIN 0.2, 0.35, 0.5 V (pA), extracted | under 5 | 0.120, 0.032, 0.083 | 0.345, 0.279, 0.117 | 0.044, 0.066, 0.210 |
 | Sequencer outputs unknown after reset in Icarus, 52 samples of 10 bits | 0 | 0 (`signoff sim ... logic`, RTL) | not a row | not a row |
+
+In phi1 the nulling stage adds its own noise through the auxiliary pair, so the buffer's noise is
+higher in that phase. It is not given here.
 
 Five of the 37 whole-circuit runs stopped with a too-small time step just after a CLK edge, so the
 offset, wake-up, refresh, headroom, READY and ripple rows give no value at some corners and stay
@@ -155,14 +166,14 @@ whole-circuit bench the stage is simulated extracted.
 | pump | 133,517 |
 | null_stage | 8,920 |
 | main_amp | 7,696 |
+| bias | 1,428 |
 | clkgen | 1,386 |
 | headroom | 1,332 |
 | comparator | 670 |
 | por | 641 |
-| bias | 132 |
-| whole macro | 154,293 |
+| whole macro | 155,589 |
 
-The pump's two 80 pF flying capacitors and its 36 pF reservoir hold 87% of the macro's MIM.
+The pump's two 80 pF flying capacitors and its 36 pF reservoir hold 86% of the macro's MIM.
 Smaller ones missed the start-up row or the VPUMP headroom at ss_cold (see the design failures).
 
 ## Sampled noise of the nulling stage
