@@ -21,7 +21,7 @@ XMNS BS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 XMNT PO T BS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 * 2.4 pF to VDD: T follows a supply ramp and is released only when the bias is up
 XCT VDD T cap_cmim w=40u l=40u
-* 0.5/4 um, two in series: a quarter of an NBIAS unit, ramps T down at about 25 nA (16 nA at ss_cold).
+* 0.5/4 um, two in series: about half the sink of one half unit, so T ramps down about half as fast.
 * The bias start-up pulse lifts NBIAS for a few microseconds, and a single half unit then took T
 * from VDD to 0.46 V before the boost had done its work, so VPUMP settled 49 us after EN at ss_cold.
 XMNR T NBIAS TR VSS sg13_lv_nmos w=0.5u l=4u ng=1

@@ -172,8 +172,8 @@ Pump start-up too slow at ss_cold
    The hv NMOS switches of the doubler have body effect and bootstrap only
    over many cycles, so VPUMP took 52 to 134 us to settle in several
    versions. The NMOS switches are 16 um wide, and a start-up boost, timed by
-   a 2.4 pF capacitor and faded out by a quarter-unit sink, runs the ring up
-   to twice as fast for the first few tens of microseconds.
+   a 2.4 pF capacitor and faded out by two half-unit sinks in series, runs
+   the ring up to twice as fast for the first few tens of microseconds.
 
 Bias falling back after its start-up pulse inside the macro
    The start-up bench first loaded the bias with one NMOS mirror and the

@@ -43,20 +43,16 @@ def overshoot(start, length):
     return [(start, 0), (start + length / 2, 2.3), (start + length, 2.0)]
 
 
-def test_startup_picks_the_vpump_overshoot_after_en(tmp_path):
-    sources = startup_sources(EN_EDGE, [(20, 0), (40, 100)], overshoot(20, 30))
-    figures = run_deck(tmp_path, "startup_en", sources, "startup.sp")
-    assert figures["bias_us"] == pytest.approx(19.0, abs=0.2)
-    assert figures["vpump_us"] == pytest.approx(25.0, abs=0.2)
-    assert figures["startup_us"] == pytest.approx(25.0, abs=0.2)
-
-
-def test_startup_picks_the_bias_when_it_is_worst(tmp_path):
-    sources = startup_sources(EN_EDGE, [(20, 0), (60, 100)], overshoot(20, 12))
-    figures = run_deck(tmp_path, "startup_bias", sources, "startup.sp")
-    assert figures["bias_us"] == pytest.approx(38.0, abs=0.2)
-    assert figures["vpump_us"] == pytest.approx(10.0, abs=0.2)
-    assert figures["startup_us"] == pytest.approx(38.0, abs=0.2)
+@pytest.mark.parametrize("name, bias_end, vpump_length, bias_us, vpump_us", [
+    ("vpump_worst", 40, 30, 19.0, 25.0),
+    ("bias_worst", 60, 12, 38.0, 10.0),
+])
+def test_startup_picks_the_later_signal_after_en(tmp_path, name, bias_end, vpump_length, bias_us, vpump_us):
+    sources = startup_sources(EN_EDGE, [(20, 0), (bias_end, 100)], overshoot(20, vpump_length))
+    figures = run_deck(tmp_path, f"startup_{name}", sources, "startup.sp")
+    assert figures["bias_us"] == pytest.approx(bias_us, abs=0.2)
+    assert figures["vpump_us"] == pytest.approx(vpump_us, abs=0.2)
+    assert figures["startup_us"] == pytest.approx(max(bias_us, vpump_us), abs=0.2)
 
 
 def test_startup_counts_from_the_end_of_a_supply_ramp(tmp_path):

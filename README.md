@@ -128,9 +128,10 @@ the drawn stage and the input-current bench at the wake-up's tolerances. It read
 VOUT excursion over the nominal wake-ups, but the phase-margin rows gave no value at ff_hot, six runs
 stopped with a too-small time step (one of them a block bench that had passed) and it took 600.8 CPU
 minutes, so those changes were taken out again and the figures above still stand. The design failures
-give the details. A clean-clone run of .ci/run on 1c85006, on a machine about three times slower,
-was stopped after 71 minutes, because its tt and ff_hot mismatch wake-ups ran into their 40-minute
-time-out, so the present design has no full sign-off run. After the sign-off, `make test` prints the simulator's analysis time of each kind of
+give the details. A clean-clone run of .ci/run on 1c85006, on a machine where a wake-up took about
+three times the CPU time of those runs, was stopped after 71 minutes, because its tt and ff_hot
+mismatch wake-ups ran into their 40-minute time-out, so the present design has no full sign-off
+run. After the sign-off, `make test` prints the simulator's analysis time of each kind of
 run (doc/run_times.py).
 
 `make trim-search` (outside CI; ss_cold, VIN 0.5 V) wrote doc/trim_search.txt: with a series source
