@@ -12,6 +12,10 @@ PERIOD = 1 / 15e3
 SETTLE_BAND = 100e-6
 HOLD_CAPACITANCE = 10e-12
 REFRESH_TIME = 10e-6
+# Droop window of the input-current bench, a quarter period after its refresh ends, and the
+# periods that the loop needs after its release to settle before it
+IIN_WINDOW_START = 7.75 * PERIOD
+IIN_SETTLE_PERIODS = 5
 
 
 WAKEUP_NAMES = ["vdd", "en", "vin", "vout", "sense", "hold", "ready", "ref", "vpump",
@@ -177,20 +181,20 @@ def droop_current(time, vin, first, last, capacitance=HOLD_CAPACITANCE):
 
 
 def iin_figures(wave):
-    """Input current from the hold capacitor droop over ten periods after the trim."""
+    """Input current from the hold capacitor droop over ten periods in steady state."""
     time = wave["time"]
     vdd = wave["vdd"][-1]
     t_release = crossing(time, wave["hold"], vdd / 2, rising=False)
-    t_ready = crossing(time, wave["ready"], vdd / 2, rising=True)
-    first = 14.75 * PERIOD
+    first = IIN_WINDOW_START
     last = first + 10 * PERIOD
-    if t_release >= first:
-        raise MeasureError(f"the trim ended at {t_release * 1e6:.1f} us, after the droop window opened")
-    if t_ready + REFRESH_TIME >= first:
-        raise MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, too late for a refresh before the droop window")
+    if t_release + IIN_SETTLE_PERIODS * PERIOD > first:
+        raise MeasureError(f"the loop was released at {t_release * 1e6:.1f} us, too late to settle before the droop window")
+    if time[-1] < last:
+        raise MeasureError(f"the run ended at {time[-1] * 1e6:.1f} us, before the droop window closed")
     current = droop_current(time, wave["vin"], first, last)
     window = (time >= first) & (time <= last)
     return {"iin_signed_pa": current * 1e12, "iin_pa": abs(current) * 1e12,
+            "loop_error_uv": window_mean(time, wave["vout"] - wave["vin"], first, last) * 1e6,
             "vboot_v": window_mean(time, wave["vboot"], first, last),
             "s1_vgs_max_v": float(np.max(wave["g1"][window] - wave["vin"][window]))}
 
@@ -346,7 +350,7 @@ def null_noise_figures(folder):
 
 BENCHES = {
     "wakeup": (WAKEUP_NAMES, wakeup_figures),
-    "iin": (["vdd", "vin", "hold", "ready", "vboot", "g1"], iin_figures),
+    "iin": (["vdd", "vin", "vout", "hold", "vboot", "g1"], iin_figures),
     "track": (["vdd", "vin", "vout", "hold"], track_figures),
     "supply": (["vdd", "en", "idd", "hold", "vin"], supply_figures),
 }

@@ -15,8 +15,9 @@ Xen2 X2 CLKB EN VDD VSS sg13g2_nand2_1
 XMR1 A1 X1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 * 10 fF: keeps the switch node from snapping in picoseconds when X1 falls
 XCA1 A1 VSS cap_cmim w=2.6u l=2.6u
-* 255 kOhm and 1 pF: 200 ns to the next stage's threshold at tt, 124 ns at ff_hot and 298 ns at ss_cold
-XR1 A1 N1 VSS rhigh w=0.5u l=87u
+* 15 kOhm and 1 pF: gaps of 27 ns at tt, 40 ns at ss_cold and 19 ns at ff_hot. A 255 kOhm ramp of
+* 124 to 298 ns stopped whole-circuit runs with a too-small time step at the phase edge that it delayed.
+XR1 A1 N1 VSS rhigh w=0.5u l=5u
 XC1 N1 VSS cap_cmim w=25.8u l=25.8u
 * 0.3/0.5 um: empties the RC node within a few ns when X1 rises, which ends phase 1
 XMD1 N1 X1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
@@ -40,7 +41,7 @@ Xo1b PH1B T1 VDD VSS sg13g2_inv_1
 * phase 2 delay, sized as phase 1
 XMR2 A2 X2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 XCA2 A2 VSS cap_cmim w=2.6u l=2.6u
-XR2 A2 N2 VSS rhigh w=0.5u l=87u
+XR2 A2 N2 VSS rhigh w=0.5u l=5u
 XC2 N2 VSS cap_cmim w=25.8u l=25.8u
 XMD2 N2 X2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMP2 S2 N2 VDD VDD sg13_lv_pmos w=0.6u l=2u ng=1

@@ -190,25 +190,15 @@ def test_droop_current_sign_and_size():
     assert measure.droop_current(time, rising, 1e-3, 1e-3 + 10 * PERIOD) == pytest.approx(-2e-12, rel=1e-3)
 
 
-def test_iin_needs_a_finished_trim():
-    time = np.linspace(0, 1.92e-3, 2001)
-    wave = {"time": time, "vdd": np.full_like(time, 1.2), "vin": np.full_like(time, 0.35),
-            "hold": np.where(time < 1.0e-3, 1.2, 0.0), "ready": np.where(time < 1.0e-3, 0.0, 1.2),
-            "vboot": np.full_like(time, 0.95), "g1": np.zeros_like(time)}
-    with pytest.raises(measure.MeasureError):
-        measure.iin_figures(wave)
-
-
-def iin_waveforms(current, ready_at=700e-6):
-    """An input-current run: the hold capacitor droops at a known current after the refresh."""
-    time = np.linspace(0, 1.66e-3, 16601)
-    vin = 0.35 - current / measure.HOLD_CAPACITANCE * np.clip(time - ready_at, 0, None)
+def iin_waveforms(current, release_at=167.2e-6, stop=1.187e-3, loop_error=-12e-6):
+    """An input-current run: the hold capacitor droops at a known current after its refresh ends."""
+    time = np.linspace(0, stop, 11871)
+    vin = 0.35 - current / measure.HOLD_CAPACITANCE * np.clip(time - 7.25 * measure.PERIOD, 0, None)
     # S1's gate pulses to VBOOT in the first half of each period
     vboot = np.full_like(time, 0.95)
     g1 = np.where((time % measure.PERIOD) < 0.5 * measure.PERIOD, vboot, 0.0)
-    return {"time": time, "vdd": np.full_like(time, 1.2), "vin": vin,
-            "hold": np.where(time < ready_at, 1.2, 0.0), "ready": np.where(time < ready_at, 0.0, 1.2),
-            "vboot": vboot, "g1": g1}
+    return {"time": time, "vdd": np.full_like(time, 1.2), "vin": vin, "vout": vin + loop_error,
+            "hold": np.where(time < release_at, 1.2, 0.0), "vboot": vboot, "g1": g1}
 
 
 def test_iin_known_answer_in_both_signs():
@@ -220,6 +210,11 @@ def test_iin_known_answer_in_both_signs():
     assert figures["iin_pa"] == pytest.approx(1.5, rel=1e-3)
 
 
+def test_iin_loop_error_sign():
+    assert measure.iin_figures(iin_waveforms(1e-12, loop_error=-12e-6))["loop_error_uv"] == pytest.approx(-12, abs=1e-3)
+    assert measure.iin_figures(iin_waveforms(1e-12, loop_error=30e-6))["loop_error_uv"] == pytest.approx(30, abs=1e-3)
+
+
 def test_iin_bootstrap_levels():
     figures = measure.iin_figures(iin_waveforms(3e-12))
     assert figures["vboot_v"] == pytest.approx(0.95, abs=1e-6)
@@ -227,9 +222,21 @@ def test_iin_bootstrap_levels():
     assert figures["s1_vgs_max_v"] == pytest.approx(0.6, abs=1e-3)
 
 
-def test_iin_late_ready_fails():
+def test_iin_late_release_fails():
     with pytest.raises(measure.MeasureError):
-        measure.iin_figures(iin_waveforms(1e-12, ready_at=0.978e-3))
+        measure.iin_figures(iin_waveforms(1e-12, release_at=3.0 * measure.PERIOD))
+
+
+def test_iin_short_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.iin_figures(iin_waveforms(1e-12, stop=1.1e-3))
+
+
+def test_iin_missing_hold_edge_fails():
+    wave = iin_waveforms(1e-12)
+    wave["hold"] = np.full_like(wave["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.iin_figures(wave)
 
 
 def supply_wave(step=-0.12, vin_move=-600e-6, step_at=1.5e-3, stop=1.6e-3):

@@ -62,7 +62,7 @@ their final sizes come from the block benches.
 | por | Supply detector referenced to an lv NMOS's leakage, trip at 0.85 to 0.92 V, then a delay of 10 to 20 us | 6.9 nA |
 | headroom | Copy of one nulling-preamp tail finger and its input device on VOUT; holds the sequencer until the copy carries 80% of its current | 0.39 uA |
 | pump | Starved ring oscillator at 98 kHz, plate drivers of its own devices and a cross-coupled hv doubler on 2 x 80 pF, VPUMP about 2.27 V | 6.08 uA with a 2.59 uA load |
-| clkgen | Non-overlapping PH1 and PH2 with gaps of 199 ns, each phase delayed by an RC and a long-channel inverter, gated by EN | 0.05 uA |
+| clkgen | Non-overlapping PH1 and PH2 with gaps of 27 ns (19 ns at ff_hot, 40 ns at ss_cold), each phase delayed by a short RC and a long-channel inverter, gated by EN | 0.04 uA |
 | main_amp | hv PMOS pair 100/1 um from VPUMP, lv NMOS mirror, Miller stage whose load gate is low-passed from a bias copy of its own, degenerated lv auxiliary pair (alpha_m about 104 to 114) | 3.45 uA from VDD and 2.65 uA from VPUMP |
 | trim_dac | 6-bit binary PMOS sources steered between X1 and X2, offset-binary, fed from an rppd-degenerated replica of the bias unit so that the step barely follows temperature | 0.50 uA |
 | null_stage | hv PMOS preamp, degenerated own auxiliary pair, 50 nA OTA, S1 and S3 at a constant Vgs from a bootstrap fed by a local reservoir, NOUT reset in every trial, C_M of 2 pF and C_N of 10 pF | 0.65 uA |
