@@ -352,6 +352,17 @@ Extracted stage at reltol 1e-5
    step at a PH2 edge at reltol 1e-5, with or without cshunt. It runs at
    1e-4, which agreed with 1e-5 within 0.002 pA on the schematic.
 
+Phase edge that stopped the input-current run
+   The steady-state input-current bench at ss_cold, VIN 0.35 V and 70 C
+   stopped with a too-small time step at 1133.6 us, 0.28 us after a CLK
+   rise, on the PH1 edge that the 255 kOhm, 1 pF delay held back by 298 ns.
+   The delay resistors were cut to 15 kOhm, so the gaps are 26.8, 40.4 and
+   19.0 ns at tt, ss_cold and ff_hot (blk_clkgen), and every phase edge
+   still comes from a kit buffer. The three ss_cold input-current runs then
+   finished, but in the next clean-clone run three of five ss_cold mismatch
+   wake-ups still stopped, 1.7 to 20.7 us after a CLK edge, so the shorter
+   gaps do not cure the stops of the whole-circuit runs.
+
 Benches
 -------
 
@@ -359,6 +370,17 @@ Noise bench read no figure
    A single-point noise sweep gives a scalar, which ngspice cannot index,
    and the plot names shift after a second analysis. The bench now sweeps
    three points around 50 kHz and reads the middle one from the named plot.
+
+Input-current runs that needed a whole wake-up
+   The input-current bench ran the whole wake-up with its trim search, at
+   the droop window's tolerances, before a window from 14.75 periods, so it
+   cost more than a wake-up run and its ff_hot runs ran out of their
+   time-out. The bench now runs every block but the sequencer, with SENSE
+   and HOLD switched by the bench through kit buffers at the start of the
+   third phi2 and the trim at mid-scale, settles at the wake-up tolerances,
+   and tightens abstol and vntol only for the window from 7.75 periods. At
+   tt, VIN 0.35 V and 70 C it read 0.098 pA, the figure of the wake-up
+   version, and 2.086 pA with a 2 pA bench sink, in 1835 CPU-s for 1.19 ms.
 
 Whole circuit
 -------------
@@ -460,8 +482,9 @@ Input-current runs too slow for CI
    1.888 pA with 2 pA, against -0.121 and 1.864 pA with reltol of 1e-5, the
    same 1.985 pA difference; but four of eight runs at the three corners
    then stopped with 'timestep too small', between 30 us and 1.07 ms. The
-   bench keeps reltol of 1e-5 with trtol of 7, and the known-answer test
-   runs under its own configuration with three times the time-out.
+   bench kept reltol of 1e-5 with trtol of 7 at first and took reltol of
+   1e-4 later. The known-answer test runs under its own configuration with
+   three times the time-out.
 
 Whole-circuit runs that stop with trtol of 7
    Eighteen 250 us wake-ups (three corners, VIN of 0.2, 0.35 and 0.5 V, EN

@@ -78,9 +78,12 @@ a unit at tt, 63 nA at ss_cold and 184 nA at ff_hot.
 Every figure below comes from one clean-clone run of .ci/run on commit 3806fc3 (empty HOME, 8
 cores), whose sign-off ended SIGNOFF OPEN: everything that failed is on the pending list, so the
 buffer is not signed off. Since then the bias has a decoupling capacitor on NBIAS, the main
-amplifier's output load is fed from a bias copy of its own, and the pump's boost fades more slowly.
-The rows marked sim were run again on the present design with `signoff sim` at each corner, with
-the extracted nulling stage, and the other rows were not. Whole-circuit figures are from the
+amplifier's output load is fed from a bias copy of its own, the pump's boost fades more slowly, the
+clock generator's phase gaps are 19 to 40 ns instead of 124 to 298 ns, and the input-current bench
+runs in steady state.
+The rows marked sim were run again with `signoff sim` at each corner, with the extracted nulling
+stage, the input current on the present design and the others before the shorter phase gaps, and
+the other rows were not. Whole-circuit figures are from the
 schematic of every block but null_stage, which is simulated extracted from its layout; block-bench
 figures are schematic unless the row says extracted. Mismatch rows use signoff's fixed seeds.
 
@@ -97,7 +100,7 @@ figures are schematic unless the row says extracted. Mismatch rows use signoff's
 | READY against the settled output (uV) | within +/-100 | -7.3 | -4.4 to -73.3 over the other runs | -0.8 to -2.5 |
 | VOUT excursion over the last ten periods (uV) | at most 100 | 183 | 171 to 256 | 234 to 437 |
 | Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.19 | 1.96 to 2.00 | 2.36 to 2.39 |
-| Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA) | under 5 (stretch 1) | 0.023, 0.098, 0.238 | 0.009, 0.116, 0.259 | 0.111, 0.136, 0.335 |
+| Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA), sim | under 5 (stretch 1) | 0.025, 0.096, 0.235 | 0.193, 0.104, 0.064 | 0.071, 0.239, 0.433 |
 | Supply current, active and powered down, sim | under 20 uA and 100 nA | 11.3 uA, 42.3 nA | tt only | tt only |
 | VIN's move for a 120 mV supply step (uV), sim | at most 50 | 916.5 | tt only | tt only |
 | Phase margin in phi1 and phi2, 20 pF (deg), sim | at least 50 | 76.2, 76.2 | 80.0, 80.0 | 69.1, 69.1 |
@@ -112,6 +115,15 @@ figures are schematic unless the row says extracted. Mismatch rows use signoff's
 
 In phi1 the nulling stage adds its own noise through the auxiliary pair, so the buffer's noise is
 higher in that phase. It is not given here.
+
+The input current comes from a steady-state run of every block but the sequencer, whose outputs
+come from kit buffers: the bench releases the loop at the start of the third phi2 with the trim at
+mid-scale, holds VIN on its reference until 7.25 periods, and reads the droop of the 10 pF hold
+capacitor over ten periods from 7.75 periods, at the same phase, with abstol of 1e-15 and vntol of
+1e-8 in that window. VOUT lies within 18 uV of VIN over the window at every corner. At tt the
+three figures agree within 0.003 pA with those of the earlier bench, which ran a whole wake-up
+first. With the longer phase gaps, a 2 pA bench sink at tt and VIN 0.35 V read 1.99 pA more, the
+case that tests/test_iin_known_answer.py runs.
 
 Five of the 37 whole-circuit runs stopped with a too-small time step just after a CLK edge, so the
 offset, wake-up, refresh, headroom, READY and ripple rows give no value at some corners and stay
@@ -130,8 +142,12 @@ stopped with a too-small time step (one of them a block bench that had passed) a
 minutes, so those changes were taken out again and the figures above still stand. The design failures
 give the details. A clean-clone run of .ci/run on 1c85006, on a machine where a wake-up took about
 three times the CPU time of those runs, was stopped after 71 minutes, because its tt and ff_hot
-mismatch wake-ups ran into their 40-minute time-out, so the present design has no full sign-off
-run. After the sign-off, `make test` prints the simulator's analysis time of each kind of
+mismatch wake-ups ran into their 40-minute time-out. A clean-clone run on 9821cfc, with the shorter
+phase gaps and the steady-state input-current bench, was stopped after 55 minutes for the same
+reason: tt sample 1 read -15.1 uV (2302 CPU-s), ss_cold samples 1 and 4 read -21.3 and -5.4 uV,
+ss_cold samples 2, 3 and 5 stopped with a too-small time step at 105.6, 1220.7 and 1335.0 us, and tt
+samples 2 to 5 ran into the time-out with ten simulations sharing 8 cores. So the present design has
+no full sign-off run. After the sign-off, `make test` prints the simulator's analysis time of each kind of
 run (doc/run_times.py).
 
 `make trim-search` (outside CI; ss_cold, VIN 0.5 V) wrote doc/trim_search.txt: with a series source
