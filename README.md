@@ -146,8 +146,11 @@ mismatch wake-ups ran into their 40-minute time-out. A clean-clone run on 9821cf
 phase gaps and the steady-state input-current bench, was stopped after 55 minutes for the same
 reason: tt sample 1 read -15.1 uV (2302 CPU-s), ss_cold samples 1 and 4 read -21.3 and -5.4 uV,
 ss_cold samples 2, 3 and 5 stopped with a too-small time step at 105.6, 1220.7 and 1335.0 us, and tt
-samples 2 to 5 ran into the time-out with ten simulations sharing 8 cores. So the present design has
-no full sign-off run. After the sign-off, `make test` prints the simulator's analysis time of each kind of
+samples 2 to 5 ran into the time-out with ten simulations sharing 8 cores. In a clean-clone run on
+b398b89, whose sign-off leaves three cores to the other two jobs, the five tt samples finished in
+1254 to 1588 CPU-s each and read -15.1, -19.2, -7.1, -9.3 and -8.1 uV, all 92 project tests passed,
+and ss_cold sample 2 stopped again at 105.6 us. That run was still going when these figures were
+taken, so the present design has no full sign-off run. After the sign-off, `make test` prints the simulator's analysis time of each kind of
 run (doc/run_times.py).
 
 `make trim-search` (outside CI; ss_cold, VIN 0.5 V) wrote doc/trim_search.txt: with a series source
