@@ -55,9 +55,11 @@ signoff: all
 	signoff run $(CONFIG)
 	signoff run $(LAYOUT_CONFIG)
 
-# Wake-up at the typical corner with a plot of VOUT - VIN
+# Wake-up at the typical corner with a plot of VOUT - VIN. signoff sim also runs the power-on rows'
+# wake-ups, and a missed row must not stop the plot, which fails by itself when the nominal run left
+# no waveform.
 wakeup-plot: all
-	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --at vin=0.35 --out build/wakeup-plot
+	-signoff sim $(CONFIG) wakeup --corner tt --samples 0 --at vin=0.35 -j 3 --out build/wakeup-plot
 	$(PYTHON) doc/plot_wakeup.py build/wakeup-plot/spec/wakeup/tt_vin_0.35 doc/wakeup_tt.png
 
 # Run the block benches and the wake-up at the crossings of the ranges, outside CI

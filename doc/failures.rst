@@ -628,6 +628,13 @@ Supply step that moves VIN by 915.8 uV
    295 uV of VOUT ripple and 89.9 uV against the original reference. That
    version was not kept, and the row stays on the pending list.
 
+Looser reltol in the wake-up deck
+   With reltol of 1e-3 instead of 1e-4, a 60 us start of the tt wake-up
+   took 63 s of analysis instead of 130 s, but the full wake-ups stopped
+   with a too-small time step at all three corners (tt at 224 us, ss_cold
+   at 38 us, ff_hot at 62 us, the last with trouble at en). The decks keep
+   reltol of 1e-4.
+
 A slower pump, and looser tolerances, against the stops
    A pump cycle costs 243 time points at tt on the pump's block bench, 70
    to 100 of them at each edge of the squaring chain (Q, Z and Y), whose
