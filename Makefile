@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/azbuf.toml
 LAYOUT_CONFIG := signoff/null_stage.toml
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n > 4 ? n - 3 : 1)))
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n > 2 ? n - 1 : 1)))
 GMID_TABLES := build/gmid/lv_nmos.csv build/gmid/lv_pmos.csv build/gmid/hv_nmos.csv build/gmid/hv_pmos.csv
 
 .PHONY: all gmid rtl layout test unit signoff wakeup-plot crossings trim-search clean
@@ -33,8 +33,8 @@ doc/null_stage_layout.png: layout/null_stage.py
 	$(PYTHON) layout/null_stage.py --picture $@
 
 # Run the project's own tests and the drawn stage's sign-off beside the whole sign-off, because all
-# are long simulations. The whole sign-off leaves three cores to the others (the drawn stage's sign-off
-# and the two known-answer runs), because runs that shared cores ran into their time-outs.
+# are long simulations. The whole sign-off leaves one core to the others. The two known-answer runs
+# and the drawn stage's DRC end within about 20 minutes, and the whole sign-off takes far longer.
 test: all
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \

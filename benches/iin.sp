@@ -61,7 +61,8 @@ XHEAD vdd 0 vout nbias enpor enlogic headroom
 .option rshunt=1e15
 
 .save v(vdd) v(vin) v(vout) v(hold) v(xcore.xnull.vboot) v(xcore.xnull.g1)
-.tran 1u 1.187m
+* Steps of at most 0.25 us, as in the wake-up bench
+.tran 1u 1.187m 0 0.25u
 
 .control
 set num_threads=1

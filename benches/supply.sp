@@ -43,7 +43,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) i(VDD) v(xdut.hold) v(vin)
-tran 1u 1.7m
+tran 1u 1.7m 0 0.25u
 
 * Hand the waveforms to the measurement script
 let idd = -i(VDD)

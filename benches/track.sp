@@ -46,7 +46,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vin) v(vout) v(xdut.hold)
-tran 1u 2.06m
+tran 1u 2.06m 0 0.25u
 
 * Hand the waveforms to the measurement script
 let hold = v(xdut.hold)

@@ -49,7 +49,10 @@ XDUT vdd 0 en clk vin vout ready azbuf
 * time step just after a CLK edge (134, 667 and 868 us); with it the same decks ran on.
 .option rshunt=1e15
 
-.tran 1u {tstop}
+* Steps of at most 0.25 us. With the pump's slower ring, steps of 0.4 to 1 us ran up to the
+* onset of the ring edge at the first squaring stage, and wake-ups at tt and ss_cold stopped there
+* with a too-small time step. With 0.5 us the tt run stopped 43 ns later.
+.tran 1u {tstop} 0 0.25u
 
 .control
 set num_threads=1

@@ -11,12 +11,13 @@ XMPN NL PO VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 XMNL NL NL VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 * start-up boost
-* The ring runs up to twice as fast for a few tens of microseconds after EN or
+* The ring runs up to seven times as fast for a few tens of microseconds after EN or
 * the supply rises, because the doubler needs several cycles to bootstrap its
 * switches. T sits at VDD while EN is low and is ramped down by a small sink, so
 * the boost fades out smoothly instead of switching.
-* 0.5/4 um: half an NBIAS unit, 50 nA of extra PO current at tt
-XMNS BS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+* 3/4 um: three NBIAS units, 300 nA of extra PO current at tt. With half a unit VPUMP reached its
+* 5% band 78.4 us after EN at ss_cold, with three units 31.3 us.
+XMNS BS NBIAS VSS VSS sg13_lv_nmos w=3u l=4u ng=1
 * 0.5/1 um: switch only
 XMNT PO T BS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 * 2.4 pF to VDD: T follows a supply ramp and is released only when the bias is up
@@ -46,10 +47,12 @@ XMP2 R2 R1 U2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN2 R2 R1 D2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP3 R3 R2 U3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN3 R3 R2 D3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 170 fF each: about 98 kHz at tt, 57 kHz at ss_cold and 185 kHz at ff_hot
-XCR1 R1 VSS cap_cmim w=10.6u l=10.6u
-XCR2 R2 VSS cap_cmim w=10.6u l=10.6u
-XCR3 R3 VSS cap_cmim w=10.6u l=10.6u
+* 510 fF each: 33 kHz at tt, 18 kHz at ss_cold and 63 kHz at ff_hot. Every pump cycle costs about 270 time points in each
+* whole-circuit run, so the ring runs three times slower than the first cut's 98 kHz and the
+* flying capacitors are three times larger.
+XCR1 R1 VSS cap_cmim w=18.4u l=18.4u
+XCR2 R2 VSS cap_cmim w=18.4u l=18.4u
+XCR3 R3 VSS cap_cmim w=18.4u l=18.4u
 * 20 fF on each source node. Left bare, these nodes have almost no capacitance and
 * ngspice stopped on them with a too-small timestep at ss_cold.
 XCU1 U1 VDD cap_cmim w=3.7u l=3.7u
@@ -88,7 +91,8 @@ XCY Y VSS cap_cmim w=5.8u l=5.8u
 * Own inverters replace the kit gates and series resistors, so the drive current is set by
 * the devices themselves and no node in the pump switches in picoseconds. The parked ring
 * holds the plates still in power-down.
-* 2.4/1 um and 0.6/1 um: about 60 uA at full drive (lv_pmos 24.5 uA/um, lv_nmos 137 uA/um, L = 1 um), so the 80 pF plates complete their swing within a microsecond
+* 2.4/1 um and 0.6/1 um: about 60 uA at full drive (lv_pmos 24.5 uA/um, lv_nmos 137 uA/um, L = 1 um).
+* A quarter of that left VPUMP 180 us from its band at ss_cold with the core as its load.
 XMPDA BOTA Z VDD VDD sg13_lv_pmos w=2.4u l=1u ng=1
 XMNDA BOTA Z VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1
 XMPDB BOTB Y VDD VDD sg13_lv_pmos w=2.4u l=1u ng=1
@@ -98,10 +102,9 @@ XCBA BOTA VSS cap_cmim w=18.3u l=18.3u
 XCBB BOTB VSS cap_cmim w=18.3u l=18.3u
 
 * cross-coupled doubler
-* 80 pF: 2.03 V at 57 kHz on the block bench at ss_cold. With 60 pF the ripple came close
-* to the 5% start-up band and VPUMP took 93 us to settle there.
-XCFA TOPA BOTA cap_cmim w=231u l=231u
-XCFB TOPB BOTB cap_cmim w=231u l=231u
+* 240 pF: 2.04 V at 18 kHz on the block bench at ss_cold, about what 80 pF gave at 57 kHz
+XCFA TOPA BOTA cap_cmim w=400u l=400u
+XCFB TOPB BOTB cap_cmim w=400u l=400u
 * hv 16/0.45 um: gate swings to 2 VDD. The source sits at VDD, so body effect leaves
 * little overdrive at ss_cold (hv_nmos ss 0 C, 17 uA/um at Vgs 1.05 V before body effect).
 XMFA TOPA TOPB VDD VSS sg13_hv_nmos w=16u l=0.45u ng=1
@@ -111,6 +114,6 @@ XMOA TOPA TOPB VPUMP VPUMP sg13_hv_pmos w=8u l=0.4u ng=1
 XMOB TOPB TOPA VPUMP VPUMP sg13_hv_pmos w=8u l=0.4u ng=1
 
 * reservoir
-* 36 pF: with a flying cap in parallel, 120 mV ripple at tt and 126 mV at ss_cold
+* 36 pF: with a flying cap in parallel, 161 mV ripple at tt and 175 mV at ss_cold on the block bench
 XCRES VPUMP VSS cap_cmim w=155u l=155u
 .ends pump

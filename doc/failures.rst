@@ -173,7 +173,7 @@ Pump start-up too slow at ss_cold
    over many cycles, so VPUMP took 52 to 134 us to settle in several
    versions. The NMOS switches are 16 um wide, and a start-up boost, timed by
    a 2.4 pF capacitor and faded out by two half-unit sinks in series, runs
-   the ring up to twice as fast for the first few tens of microseconds.
+   the ring faster for the first few tens of microseconds.
 
 Bias falling back after its start-up pulse inside the macro
    The start-up bench first loaded the bias with one NMOS mirror and the
@@ -199,9 +199,11 @@ Bias falling back after its start-up pulse inside the macro
 
 Pump too costly to simulate
    At 264 kHz the pump took about 180 time points a cycle and about 90% of
-   the CPU time of a whole-circuit run. It now runs at 98 kHz at tt with
+   the CPU time of a whole-circuit run. It was moved to 98 kHz at tt with
    80 pF flying capacitors and a 36 pF reservoir, about 199 pF of cap_cmim in
-   all. A 2.1 ms run of bias and pump takes 81 CPU seconds at tt.
+   all, and a 2.1 ms run of bias and pump then took 81 CPU seconds at tt.
+   That still left the pump with about 70% of a whole-circuit run's time
+   points (see 'Pump slowed for cheaper whole-circuit runs').
 
 Simulator stops in the pump
    'timestep too small' appeared during plate transitions, once at a bare
@@ -257,6 +259,28 @@ Pump regulated to the load
    with it stopped with a too-small time step at 1.245 ms, as the ring edge
    passed the first squaring stage. A whole tt wake-up wrote about 20k rows
    a ms against 30k, so it would have saved about a third of a run.
+
+Pump slowed for cheaper whole-circuit runs
+   At 98 kHz the pump's 233 to 243 time points a cycle made most of a
+   wake-up's 52,574 points at tt (2178 CPU-s). The ring's capacitors went
+   from 170 to 510 fF and the flying capacitors from 80 to 240 pF, so the
+   ring runs at 32.7, 18.4 and 62.7 kHz at tt, ss_cold and ff_hot, with 267
+   to 282 points a cycle. A 2.1 ms block-bench run now takes 60, 68 and 116
+   CPU-s instead of 165, 88 and 282. Three things failed on the way.
+   Plate drivers cut to a tenth of their pull-up, to spread each transfer
+   and lower the ripple, left VPUMP at 1.66 V and 172 us from its band at
+   ss_cold with the core as its load, and a quarter still took 180 us. With the first cut's half-unit boost, VPUMP
+   reached its band 78.4 us after EN at ss_cold, so the boost is three
+   units (31.3 us). Finally, with the slower ring ngspice took steps of
+   0.4 to 1 us up to the onset of the ring edge at the first squaring
+   stage, and wake-ups at tt and ss_cold stopped there with a too-small
+   time step (559.5 and 383.7 us, and 764.4 us at ss_cold with VIN at
+   0.5 V). A step limit of 0.5 us moved the tt stop by 43 ns and stopped
+   the ss_cold run at 26.5 us. With 0.25 us the tt, ss_cold and ss_cold
+   0.5 V wake-ups and the tt input-current run finished. The whole-circuit
+   decks now limit their steps to 0.25 us. The pump holds 0.347 mm2 of
+   cap_cmim against 0.134 mm2 before, and its ripple is 156 to 175 mV
+   instead of 118 to 126 mV.
 
 Own-device phase outputs in the clock generator
    Phase outputs of own devices with about 6 ns edges cut a tt wake-up to

@@ -43,18 +43,18 @@ meas tran iload avg i(vload) from=1.9m to=2.1m
 meas tran idd avg i(vdd) from=1.9m to=2.1m
 meas tran idd_off avg i(vdd) from=5u to=20u
 
-* oscillator frequency over 10 periods of plate A
+* oscillator frequency over 3 periods of plate A, which fit the last 200 us at ss_cold
 let half = 0.5*v(vdd)[0]
 meas tran tfirst when v(xpump.bota)=$&half td=1.9m rise=1
-meas tran tlast when v(xpump.bota)=$&half td=1.9m rise=11
+meas tran tlast when v(xpump.bota)=$&half td=1.9m rise=4
 
-* Count the accepted time points inside those 10 periods
+* Count the accepted time points inside those 3 periods
 let inside = (time ge tfirst) * (time le tlast)
 let points = mean(inside)*length(time)
 
 let ripple_mv = 1000*(vpump_max - vpump_min)
-let fosc_khz = 10/(tlast - tfirst)/1000
-let points_per_cycle = points/10
+let fosc_khz = 3/(tlast - tfirst)/1000
+let points_per_cycle = points/3
 let idd_ua = -1e6*idd
 let idd_off_na = -1e9*idd_off
 let iload_ua = 1e6*iload
