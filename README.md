@@ -36,11 +36,12 @@ main-path offset before the narrow stabilization loop takes over.
 | VOUT | output | the buffered reference; floats while EN is low |
 | READY | output | rises two and a half clock periods after the trim, once VOUT has settled; refresh the hold capacitor after it rises |
 
-Each wake-up moves the held reference on a 10 pF hold capacitor by 16 to 18 mV at tt, and by
-14.5 mV (VIN 0.2 V) to 20.6 mV (VIN 0.5 V) at ss_cold in `signoff sim` wake-ups of the present
-design, because the main input pair's source and well rise from ground with the tail, and their
-gate charge lands on the hold capacitor. ff_hot was not run again on the present design. A smaller
-hold capacitor moves it further. At ss_cold with VIN at 0.5 V, 5 pF moved it by 41.3 mV, beyond the
+Each wake-up moves the held reference on a 10 pF hold capacitor by 16 to 18 mV at tt, by 17.4
+mV (VIN 0.35 V) to 20.5 mV (VIN 0.5 V) at ss_cold and by 14.6 to 17.9 mV at ff_hot, in wake-ups of
+b183a07, because the main input pair's source and well rise from ground with the tail, and their
+gate charge lands on the hold capacitor. Before the pump change it was 14.5 mV at ss_cold with VIN
+at 0.2 V. A smaller
+hold capacitor moves it further. Before the pump change, at ss_cold with VIN at 0.5 V, 5 pF moved it by 41.3 mV, beyond the
 top of the input range, and the trim ended at code 30 against 28 with 10 pF (offset -25.8 uV).
 With 2 pF READY never rose. Every figure of this guide holds for 10 pF only. Refresh the
 hold capacitor from the reference after READY rises and before you use VOUT. The benches sample the
@@ -61,7 +62,7 @@ their final sizes come from the block benches.
 | bias | Beta multiplier on rhigh with start-up and power-down clamps, 1.9 pF on NBIAS against the kicks of the phase edges, VREF_AUX near 0.30 V. Every block loads PBIAS and NBIAS with gates only | 0.42 uA |
 | por | Supply detector referenced to an lv NMOS's leakage, trip at 0.85 to 0.92 V, then a delay of 10 to 20 us | 6.9 nA |
 | headroom | Copy of one nulling-preamp tail finger and its input device on VOUT; holds the sequencer until the copy carries 80% of its current | 0.39 uA |
-| pump | Starved ring oscillator at 98 kHz, plate drivers of its own devices and a cross-coupled hv doubler on 2 x 80 pF, VPUMP about 2.27 V | 6.08 uA with a 2.59 uA load |
+| pump | Starved ring oscillator at 33 kHz (18 kHz at ss_cold, 63 kHz at ff_hot) with a start-up boost, plate drivers of its own devices and a cross-coupled hv doubler on 2 x 240 pF, VPUMP about 2.28 V with 161 mV of ripple | 5.99 uA with a 2.61 uA load |
 | clkgen | Non-overlapping PH1 and PH2 with gaps of 27 ns (19 ns at ff_hot, 40 ns at ss_cold), each phase delayed by a short RC and a long-channel inverter, gated by EN | 0.04 uA |
 | main_amp | hv PMOS pair 100/1 um from VPUMP, lv NMOS mirror, Miller stage whose load gate is low-passed from a bias copy of its own, degenerated lv auxiliary pair (alpha_m about 104 to 114) | 3.45 uA from VDD and 2.65 uA from VPUMP |
 | trim_dac | 6-bit binary PMOS sources steered between X1 and X2, offset-binary, fed from an rppd-degenerated replica of the bias unit so that the step barely follows temperature | 0.50 uA |
@@ -75,37 +76,36 @@ a unit at tt, 63 nA at ss_cold and 184 nA at ff_hot.
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run on commit 3806fc3 (empty HOME, 8
-cores), whose sign-off ended SIGNOFF OPEN: everything that failed is on the pending list, so the
-buffer is not signed off. Since then the bias has a decoupling capacitor on NBIAS, the main
-amplifier's output load is fed from a bias copy of its own, the pump's boost fades more slowly, the
-clock generator's phase gaps are 19 to 40 ns instead of 124 to 298 ns, and the input-current bench
-runs in steady state.
-The rows marked sim were run again with `signoff sim` at each corner, with the extracted nulling
-stage, the input current on the present design and the others before the shorter phase gaps, and
-the other rows were not. Whole-circuit figures are from the
-schematic of every block but null_stage, which is simulated extracted from its layout; block-bench
-figures are schematic unless the row says extracted. Mismatch rows use signoff's fixed seeds.
+The whole-circuit rows marked A come from `signoff run signoff/azbuf.toml` on commit b183a07, in
+the working tree with 8 workers, stopped after 48 minutes once its 15 mismatch wake-ups and its
+three tt input-current runs had finished. Rows marked B come from signoff's own decks of b183a07 run
+one at a time (nominal wake-ups at tt and ss_cold, and ss_cold at VIN 0.5 V). Rows marked sim were
+run with `signoff sim` on b183a07, where a whole-circuit figure at ff_hot comes from the deck before
+its step limit of 0.25 us. Every other whole-circuit figure comes from the clean-clone run of
+.ci/run on 3806fc3, before the pump was slowed, and is not a figure of the present design.
+Whole-circuit figures are from the schematic of every block but null_stage, which is simulated
+extracted from its layout; block-bench figures are schematic unless the row says extracted.
+Mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Residual offset, five mismatch samples (uV) | within +/-50 | -15.8 to -21.1, sample 2 stopped | -24.1 to -30.3, sample 5 stopped | -8.0 to -11.9, sample 3 stopped |
-| Residual offset at VIN 0.2 and 0.5 V (uV) | within +/-50 | -13.8, -12.8 | -40.5, -32.5 | -6.2, -11.9 |
-| Residual offset at VIN 0.35 V, nominal (uV) | within +/-50 | -17.4 | stopped at 400.3 us | stopped at 866.8 us |
+| Residual offset, five mismatch samples (uV), A | within +/-50 | -7.0 to -19.1 | -10.3 to -21.5 | -1.0 to -14.1 |
+| Residual offset at VIN 0.2 and 0.5 V (uV), B and sim at 0.5 V | within +/-50 | -13.8, -12.8 (3806fc3) | -40.5 (3806fc3), -21.8 | -6.2 (3806fc3), -8.2 |
+| Residual offset at VIN 0.35 V, nominal (uV), B and sim | within +/-50 | -11.9 | -21.4 | -5.8 |
 | Offset after a wake-up with EN tied to the supply (uV) | within +/-50 | -17.4 | not a row | not a row |
 | Offset after a 1 ms supply ramp, VIN 0.5 V (uV) | within +/-50 | not a row | -32.3 | not a row |
 | Error after a full-range input step (uV) | within +/-50 | -20.6 | not a row | not a row |
-| Wake-up to within 100 uV, refresh included (us) | under 1000 | 856.7 | 856.7 to 990.0 over the runs with EN at 20 us | 856.7 |
-| VOUT against the original reference after the refresh (uV) | within +/-50 | -21.7 | -28.7 and -48.9 at VIN 0.2 and 0.5 V | -0.3 and -24.2 at VIN 0.2 and 0.5 V |
-| READY against the settled output (uV) | within +/-100 | -7.3 | -4.4 to -73.3 over the other runs | -0.8 to -2.5 |
-| VOUT excursion over the last ten periods (uV) | at most 100 | 183 | 171 to 256 | 234 to 437 |
-| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.19 | 1.96 to 2.00 | 2.36 to 2.39 |
-| Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA), sim | under 5 (stretch 1) | 0.025, 0.096, 0.235 | 0.193, 0.104, 0.064 | 0.071, 0.239, 0.433 |
-| Supply current, active and powered down, sim | under 20 uA and 100 nA | 11.3 uA, 42.3 nA | tt only | tt only |
-| VIN's move for a 120 mV supply step (uV), sim | at most 50 | 916.5 | tt only | tt only |
+| Wake-up to within 100 uV, refresh included (us), B and sim | under 1000 | 856.7 | 923.3 | 856.7 |
+| VOUT against the original reference after the refresh (uV), B and sim, VIN 0.35 and 0.5 V | within +/-50 | -10.7 | -15.1, -39.5 | -8.2, -19.8 |
+| READY against the settled output (uV), B and sim, VIN 0.35 and 0.5 V | within +/-100 | -6.7 | -23.5, -22.0 | -0.9, -1.3 |
+| VOUT excursion over the last ten periods (uV), B and sim, VIN 0.35 and 0.5 V | at most 100 | 195 | 191, 187 | 267, 266 |
+| Lowest VPUMP over the last ten periods (V), B and sim, VIN 0.35 and 0.5 V | at least 1.40 | 2.18 | 1.97, 1.97 | 2.38, 2.38 |
+| Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA), A and sim | under 5 (stretch 1) | 0.175, 0.051, 0.093 | 0.193, 0.104, 0.064 (before the pump change) | 0.394 at 0.5 V |
+| Supply current, active and powered down, sim before the pump change | under 20 uA and 100 nA | 11.3 uA, 42.3 nA | tt only | tt only |
+| VIN's move for a 120 mV supply step (uV), sim before the pump change | at most 50 | 916.5 | tt only | tt only |
 | Phase margin in phi1 and phi2, 20 pF (deg), sim | at least 50 | 76.2, 76.2 | 80.0, 80.0 | 69.1, 69.1 |
 | Main-path input noise at 50 kHz in phi2, a .noise estimate (nV/rtHz), sim | at most 60 | 44.0 | 54.4 | 36.9 |
-| Bias and VPUMP start-up with every block that they feed, after the EN edge and after a 10 us supply ramp (us), sim | at most 50 | 14.6, 11.6 | 32.5, 33.6 | 8.0, 5.5 |
+| Bias and VPUMP start-up with every block that they feed, after the EN edge and after a 10 us supply ramp (us), sim | at most 50 | 18.7, 14.4 | 31.3, 30.7 | 12.5, 11.7 |
 | Trim range (mV) | at least 8 | 10.6 | 10.6 | 10.9 |
 | Trim drift margin at 70 C for a trim made at 0 C (steps) | at least 1 | 1.12 | 1.20 | 1.13 |
 | Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset | at least 1 | 1.39 | 1.08 | 1.66 |
@@ -120,37 +120,22 @@ The input current comes from a steady-state run of every block but the sequencer
 come from kit buffers: the bench releases the loop at the start of the third phi2 with the trim at
 mid-scale, holds VIN on its reference until 7.25 periods, and reads the droop of the 10 pF hold
 capacitor over ten periods from 7.75 periods, at the same phase, with abstol of 1e-15 and vntol of
-1e-8 in that window. VOUT lies within 18 uV of VIN over the window at every corner. At tt the
-three figures agree within 0.003 pA with those of the earlier bench, which ran a whole wake-up
-first. With the longer phase gaps, a 2 pA bench sink at tt and VIN 0.35 V read 1.99 pA more, the
-case that tests/test_iin_known_answer.py runs.
+1e-8 in that window. VOUT lay within 18 uV of VIN over the window at every corner before the
+pump change, and within 8.6 uV at tt and 17.8 uV at ff_hot with VIN 0.5 V on b183a07. A 2 pA
+bench sink at tt and VIN 0.35 V read 1.990 pA more on b183a07 (-0.051 and 1.939 pA), the case that
+tests/test_iin_known_answer.py runs.
 
-Five of the 37 whole-circuit runs stopped with a too-small time step just after a CLK edge, so the
-offset, wake-up, refresh, headroom, READY and ripple rows give no value at some corners and stay
-open. The same run took 538.9 CPU minutes (81.8 minutes on 8 cores), against a budget of 200. The
-VOUT excursion misses its limit everywhere. The supply step reads 915.8 uV (1084.6 uV with the
-schematic stage, from `signoff sim ... supply --schematic`), because the step falls in phi1, when
-the preamp's gate, whose bulk is on VDD, shares its charge with the hold capacitor through S1. Both
-rows are on the pending list with what is known of their causes. The 75
-project tests passed in the same run, the nulling stage's DRC and LVS passed, and its sign-off ended
-SIGNOFF PASS.
+The VOUT excursion misses its limit everywhere. The supply step read 915.8 uV before the pump
+change (1084.6 uV with the schematic stage), because the step falls in phi1, when the preamp's
+gate, whose bulk is on VDD, shares its charge with the hold capacitor through S1. Both rows are on
+the pending list with what is known of their causes.
 
-A later clean-clone run of .ci/run on 42f5428 tried a cascoded main tail, VSS shields beside VOUT in
-the drawn stage and the input-current bench at the wake-up's tolerances. It read 41.9 to 214.3 uV of
-VOUT excursion over the nominal wake-ups, but the phase-margin rows gave no value at ff_hot, six runs
-stopped with a too-small time step (one of them a block bench that had passed) and it took 600.8 CPU
-minutes, so those changes were taken out again and the figures above still stand. The design failures
-give the details. A clean-clone run of .ci/run on 1c85006, on a machine where a wake-up took about
-three times the CPU time of those runs, was stopped after 71 minutes, because its tt and ff_hot
-mismatch wake-ups ran into their 40-minute time-out. A clean-clone run on 9821cfc, with the shorter
-phase gaps and the steady-state input-current bench, was stopped after 55 minutes for the same
-reason: tt sample 1 read -15.1 uV (2302 CPU-s), ss_cold samples 1 and 4 read -21.3 and -5.4 uV,
-ss_cold samples 2, 3 and 5 stopped with a too-small time step at 105.6, 1220.7 and 1335.0 us, and tt
-samples 2 to 5 ran into the time-out with ten simulations sharing 8 cores. In a clean-clone run on
-b398b89, whose sign-off leaves three cores to the other two jobs, the five tt samples finished in
-1254 to 1588 CPU-s each and read -15.1, -19.2, -7.1, -9.3 and -8.1 uV, all 92 project tests passed,
-and ss_cold sample 2 stopped again at 105.6 us. That run was still going when these figures were
-taken, so the present design has no full sign-off run. After the sign-off, `make test` prints the simulator's analysis time of each kind of
+No run of .ci/run finished between 3806fc3 (538.9 CPU minutes, SIGNOFF OPEN) and b183a07, because
+the whole-circuit runs took 20 to over 40 CPU minutes each and CI ran past its two hours. The
+design failures and the pending list give the stops and run times of those runs. With the slower
+pump and the 0.25 us step limit, none of the 15 mismatch wake-ups of b183a07 stopped, and the same
+wake-ups took 747 to 1579 CPU-s with eight to ten runs on 8 cores.
+After the sign-off, `make test` prints the simulator's analysis time of each kind of
 run (doc/run_times.py).
 
 `make trim-search` (outside CI; ss_cold, VIN 0.5 V) wrote doc/trim_search.txt: with a series source
@@ -163,7 +148,7 @@ ss with bcs passives and ff with wcs passives, at VIN 0.2 and 0.5 V, all finishe
 -6.6 to -40.5 uV, and VOUT moved by 172 to 384 uV over their last ten periods; the block benches
 ran at the same corners without a trial or decision error.
 
-![VOUT - VIN during the nominal wake-up at tt, from the clean-clone run](doc/wakeup_tt.png)
+![VOUT - VIN during the nominal wake-up at tt, from signoff's deck of b183a07](doc/wakeup_tt.png)
 
 ## Nulling stage layout
 
@@ -185,7 +170,7 @@ whole-circuit bench the stage is simulated extracted.
 
 | Block | MIM area (um2) |
 |---|---|
-| pump | 133,517 |
+| pump | 347,474 |
 | null_stage | 8,920 |
 | main_amp | 7,696 |
 | bias | 1,428 |
@@ -193,10 +178,12 @@ whole-circuit bench the stage is simulated extracted.
 | headroom | 1,332 |
 | comparator | 670 |
 | por | 641 |
-| whole macro | 155,589 |
+| whole macro | 369,546 |
 
-The pump's two 80 pF flying capacitors and its 36 pF reservoir hold 86% of the macro's MIM.
-Smaller ones missed the start-up row or the VPUMP headroom at ss_cold (see the design failures).
+The pump's two 240 pF flying capacitors and its 36 pF reservoir hold 94% of the macro's MIM. They
+are large because the ring runs at 33 kHz, three times slower than its first version, which keeps
+the CPU time of the whole-circuit runs within reach. At 98 kHz, flying capacitors smaller than
+80 pF missed the start-up row or the VPUMP headroom at ss_cold (see the design failures).
 
 ## Sampled noise of the nulling stage
 
