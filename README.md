@@ -76,42 +76,43 @@ a unit at tt, 63 nA at ss_cold and 184 nA at ff_hot.
 
 ## Results
 
-The whole-circuit rows marked A come from `signoff run signoff/azbuf.toml` on commit b183a07, in
-the working tree with 8 workers, stopped after 48 minutes once its 15 mismatch wake-ups and its
-three tt input-current runs had finished. Rows marked B come from signoff's own decks of b183a07 run
-one at a time (nominal wake-ups at tt and ss_cold, and ss_cold at VIN 0.5 V). Rows marked sim were
-run with `signoff sim` on b183a07, where a whole-circuit figure at ff_hot comes from the deck before
-its step limit of 0.25 us. Every other whole-circuit figure comes from the clean-clone run of
-.ci/run on 3806fc3, before the pump was slowed, and is not a figure of the present design.
-Whole-circuit figures are from the schematic of every block but null_stage, which is simulated
-extracted from its layout; block-bench figures are schematic unless the row says extracted.
-Mismatch rows use signoff's fixed seeds.
+Every whole-circuit figure below comes from the clean-clone run of .ci/run on commit bdab56d (empty
+HOME, 8 cores), whose sign-off ended SIGNOFF OPEN: everything that failed is on the pending list,
+so the buffer is not signed off. The run took 107.6 minutes and 803.9 CPU minutes. Rows marked sim
+were run with `signoff sim` on b183a07, whose circuits and benches are those of bdab56d, and rows
+marked 3806fc3 come from the clean-clone run of that commit and were not run again. Whole-circuit
+figures are from the schematic of every block but null_stage, which is simulated extracted from its
+layout; block-bench figures are schematic unless the row says extracted. Mismatch rows use
+signoff's fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Residual offset, five mismatch samples (uV), A | within +/-50 | -7.0 to -19.1 | -10.3 to -21.5 | -1.0 to -14.1 |
-| Residual offset at VIN 0.2 and 0.5 V (uV), B and sim at 0.5 V | within +/-50 | -13.8, -12.8 (3806fc3) | -40.5 (3806fc3), -21.8 | -6.2 (3806fc3), -8.2 |
-| Residual offset at VIN 0.35 V, nominal (uV), B and sim | within +/-50 | -11.9 | -21.4 | -5.8 |
-| Offset after a wake-up with EN tied to the supply (uV) | within +/-50 | -17.4 | not a row | not a row |
-| Offset after a 1 ms supply ramp, VIN 0.5 V (uV) | within +/-50 | not a row | -32.3 | not a row |
-| Error after a full-range input step (uV) | within +/-50 | -20.6 | not a row | not a row |
-| Wake-up to within 100 uV, refresh included (us), B and sim | under 1000 | 856.7 | 923.3 | 856.7 |
-| VOUT against the original reference after the refresh (uV), B and sim, VIN 0.35 and 0.5 V | within +/-50 | -10.7 | -15.1, -39.5 | -8.2, -19.8 |
-| READY against the settled output (uV), B and sim, VIN 0.35 and 0.5 V | within +/-100 | -6.7 | -23.5, -22.0 | -0.9, -1.3 |
-| VOUT excursion over the last ten periods (uV), B and sim, VIN 0.35 and 0.5 V | at most 100 | 195 | 191, 187 | 267, 266 |
-| Lowest VPUMP over the last ten periods (V), B and sim, VIN 0.35 and 0.5 V | at least 1.40 | 2.18 | 1.97, 1.97 | 2.38, 2.38 |
-| Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA), A and sim | under 5 (stretch 1) | 0.175, 0.051, 0.093 | 0.193, 0.104, 0.064 (before the pump change) | 0.394 at 0.5 V |
-| Supply current, active and powered down, sim before the pump change | under 20 uA and 100 nA | 11.3 uA, 42.3 nA | tt only | tt only |
-| VIN's move for a 120 mV supply step (uV), sim before the pump change | at most 50 | 916.5 | tt only | tt only |
+| Residual offset, five mismatch samples (uV) | within +/-50 | -7.0 to -19.1 | -5.0 to -21.5 | -1.0 to -14.1 |
+| Residual offset at VIN 0.2 and 0.5 V (uV) | within +/-50 | -9.3, -6.3 | -19.2, -21.8 | -3.3, -8.2 |
+| Residual offset at VIN 0.35 V, nominal (uV) | within +/-50 | -11.9 | -21.4 | -5.9 |
+| Offset after a wake-up with EN tied to the supply (uV) | within +/-50 | -11.8 | not a row | not a row |
+| Offset after a 1 ms supply ramp, VIN 0.5 V (uV) | within +/-50 | not a row | -21.5 | not a row |
+| Error after a full-range input step (uV) | within +/-50 | -14.2 | not a row | not a row |
+| Wake-up to within 100 uV, refresh included (us) | under 1000 | 856.7 | 923.3 | 856.7 |
+| VOUT against the original reference after the refresh, VIN 0.35 V (0.2 and 0.5 V) (uV) | within +/-50 | -10.7 (-3.0, -11.0) | -19.4 (-12.4, -39.5) | -8.3 (2.2, -19.7) |
+| READY against the settled output, VIN 0.35 V (uV) | within +/-100 | -6.7 | -23.6 | -0.8 |
+| VOUT excursion over the last ten periods, VIN 0.35 V (0.2 and 0.5 V) (uV) | at most 100 | 195 (223, 207) | 191 (187, 187) | 271 (408, 266) |
+| Lowest VPUMP over the last ten periods (V) | at least 1.40 | 2.18 | 1.97 | 2.38 |
+| Input current at 70 C, VIN 0.2, 0.35, 0.5 V (pA) | under 5 (stretch 1) | 0.175, 0.051, 0.093 | 0.203, 0.115, 0.051 | 0.026, 0.198, 0.395 |
+| Supply current, active and powered down | under 20 uA and 100 nA | 11.2 uA, 96.3 nA | tt only | tt only |
+| VIN's move for a 120 mV supply step (uV) | at most 50 | 916.4 | tt only | tt only |
 | Phase margin in phi1 and phi2, 20 pF (deg), sim | at least 50 | 76.2, 76.2 | 80.0, 80.0 | 69.1, 69.1 |
 | Main-path input noise at 50 kHz in phi2, a .noise estimate (nV/rtHz), sim | at most 60 | 44.0 | 54.4 | 36.9 |
-| Bias and VPUMP start-up with every block that they feed, after the EN edge and after a 10 us supply ramp (us), sim | at most 50 | 18.7, 14.4 | 31.3, 30.7 | 12.5, 11.7 |
-| Trim range (mV) | at least 8 | 10.6 | 10.6 | 10.9 |
-| Trim drift margin at 70 C for a trim made at 0 C (steps) | at least 1 | 1.12 | 1.20 | 1.13 |
-| Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset | at least 1 | 1.39 | 1.08 | 1.66 |
-| Headroom release at VIN = 0.5 V (V) | at most 1.07 | 0.941 | 1.033 | 0.860 |
-| Input current of the drawn stage alone at 70 C, VIN 0.2, 0.35, 0.5 V (pA), extracted | under 5 | 0.120, 0.032, 0.083 | 0.345, 0.279, 0.117 | 0.044, 0.066, 0.210 |
-| Sequencer outputs unknown after reset in Icarus, 52 samples of 10 bits | 0 | 0 (`signoff sim ... logic`, RTL) | not a row | not a row |
+| Bias and VPUMP start-up with every block that they feed, after the EN edge and after a 10 us supply ramp (us) | at most 50 | 18.7, 14.4 | 31.3, 30.7 | 12.5, 11.7 |
+| Trim range (mV), 3806fc3 | at least 8 | 10.6 | 10.6 | 10.9 |
+| Trim drift margin at 70 C for a trim made at 0 C (steps), 3806fc3 | at least 1 | 1.12 | 1.20 | 1.13 |
+| Nulling stage's own auxiliary range over alpha_n times its 6-sigma offset, 3806fc3 | at least 1 | 1.39 | 1.08 | 1.66 |
+| Headroom release at VIN = 0.5 V (V), 3806fc3 | at most 1.07 | 0.941 | 1.033 | 0.860 |
+| Input current of the drawn stage alone at 70 C, VIN 0.2, 0.35, 0.5 V (pA), extracted, 3806fc3 | under 5 | 0.120, 0.032, 0.083 | 0.345, 0.279, 0.117 | 0.044, 0.066, 0.210 |
+| Sequencer outputs unknown after reset in Icarus, 52 samples of 10 bits | 0 | 0 (RTL) | not a row | not a row |
+
+The powered-down current of 96.3 nA lies close to its limit. Before the pump's flying capacitors
+grew from 80 to 240 pF it read 42.3 nA, and the extra current has not been traced yet.
 
 In phi1 the nulling stage adds its own noise through the auxiliary pair, so the buffer's noise is
 higher in that phase. It is not given here.
@@ -130,11 +131,11 @@ change (1084.6 uV with the schematic stage), because the step falls in phi1, whe
 gate, whose bulk is on VDD, shares its charge with the hold capacitor through S1. Both rows are on
 the pending list with what is known of their causes.
 
-No run of .ci/run finished between 3806fc3 (538.9 CPU minutes, SIGNOFF OPEN) and b183a07, because
-the whole-circuit runs took 20 to over 40 CPU minutes each and CI ran past its two hours. The
-design failures and the pending list give the stops and run times of those runs. With the slower
-pump and the 0.25 us step limit, none of the 15 mismatch wake-ups of b183a07 stopped, and the same
-wake-ups took 747 to 1579 CPU-s with eight to ten runs on 8 cores.
+No run of .ci/run finished between 3806fc3 (538.9 CPU minutes) and bdab56d, because the
+whole-circuit runs took 20 to over 40 CPU minutes each and CI ran past its two hours. With the
+slower pump and the 0.25 us step limit, none of the 37 whole-circuit runs of bdab56d stopped. With
+up to ten runs sharing 8 cores a wake-up took 14.6 CPU minutes on average at ss_cold, 18.7 at tt
+and 24.5 at ff_hot, against budgets of 5 and 8.
 After the sign-off, `make test` prints the simulator's analysis time of each kind of
 run (doc/run_times.py).
 
