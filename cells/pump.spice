@@ -47,9 +47,9 @@ XMP2 R2 R1 U2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN2 R2 R1 D2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP3 R3 R2 U3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN3 R3 R2 D3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 510 fF each: 33 kHz at tt, 18 kHz at ss_cold and 63 kHz at ff_hot. Every pump cycle costs about 270 time points in each
-* whole-circuit run, so the ring runs three times slower than the first cut's 98 kHz and the
-* flying capacitors are three times larger.
+* 510 fF each: 33 kHz at tt, 18 kHz at ss_cold and 63 kHz at ff_hot. Every pump cycle costs
+* about 270 time points on the block bench, so the ring runs three times slower than the first
+* cut's 98 kHz and the flying capacitors are three times larger.
 XCR1 R1 VSS cap_cmim w=18.4u l=18.4u
 XCR2 R2 VSS cap_cmim w=18.4u l=18.4u
 XCR3 R3 VSS cap_cmim w=18.4u l=18.4u

@@ -269,9 +269,9 @@ Pump slowed for cheaper whole-circuit runs
    CPU-s instead of 165, 88 and 282. Three things failed on the way.
    Plate drivers cut to a tenth of their pull-up, to spread each transfer
    and lower the ripple, left VPUMP at 1.66 V and 172 us from its band at
-   ss_cold with the core as its load, and a quarter still took 180 us. With the first cut's half-unit boost, VPUMP
-   reached its band 78.4 us after EN at ss_cold, so the boost is three
-   units (31.3 us). Finally, with the slower ring ngspice took steps of
+   ss_cold with the core as its load, and a quarter still took 180 us.
+   With the first cut's half-unit boost, VPUMP reached its band 78.4 us
+   after EN at ss_cold, so the boost is three units (31.3 us). Finally, with the slower ring ngspice took steps of
    0.4 to 1 us up to the onset of the ring edge at the first squaring
    stage, and wake-ups at tt and ss_cold stopped there with a too-small
    time step (559.5 and 383.7 us, and 764.4 us at ss_cold with VIN at

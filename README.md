@@ -36,11 +36,10 @@ main-path offset before the narrow stabilization loop takes over.
 | VOUT | output | the buffered reference; floats while EN is low |
 | READY | output | rises two and a half clock periods after the trim, once VOUT has settled; refresh the hold capacitor after it rises |
 
-Each wake-up moves the held reference on a 10 pF hold capacitor by 16 to 18 mV at tt, by 17.4
-mV (VIN 0.35 V) to 20.5 mV (VIN 0.5 V) at ss_cold and by 14.6 to 17.9 mV at ff_hot, in wake-ups of
-b183a07, because the main input pair's source and well rise from ground with the tail, and their
-gate charge lands on the hold capacitor. Before the pump change it was 14.5 mV at ss_cold with VIN
-at 0.2 V. A smaller
+Each wake-up moves the held reference on a 10 pF hold capacitor by 13.4 to 20.2 mV at tt, 14.4
+to 20.5 mV at ss_cold and 11.5 to 17.9 mV at ff_hot, rising with VIN from 0.2 to 0.5 V (clean-clone
+run of .ci/run on bdab56d), because the main input pair's source and well rise from ground with the
+tail, and their gate charge lands on the hold capacitor. A smaller
 hold capacitor moves it further. Before the pump change, at ss_cold with VIN at 0.5 V, 5 pF moved it by 41.3 mV, beyond the
 top of the input range, and the trim ended at code 30 against 28 with 10 pF (offset -25.8 uV).
 With 2 pF READY never rose. Every figure of this guide holds for 10 pF only. Refresh the
